@@ -2,16 +2,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-STIMULUS := function access power standby wakeup
+STIMULUS := function access power standby wakeup seqwake
 SAMPLES ?= 5
 
 include rtl/seq.mk
+include layout/layout.mk
 
 .PHONY: all build stimulus typ corners test check clean
 
 all: build
 
-build: seq-build stimulus
+build: seq-build stimulus layout
 
 stimulus: $(STIMULUS:%=build/stim/%_sources.sp)
 

@@ -369,6 +369,15 @@ let held = held + (v(xcore.xr13c0.q) gt v(xcore.xr13c0.qb)+0.3) + (v(xcore.xr13c
 let held = held + (v(xcore.xr14c0.qb) gt v(xcore.xr14c0.q)+0.3) + (v(xcore.xr14c1.q) gt v(xcore.xr14c1.qb)+0.3) + (v(xcore.xr14c2.qb) gt v(xcore.xr14c2.q)+0.3) + (v(xcore.xr14c3.q) gt v(xcore.xr14c3.qb)+0.3) + (v(xcore.xr14c4.qb) gt v(xcore.xr14c4.q)+0.3) + (v(xcore.xr14c5.q) gt v(xcore.xr14c5.qb)+0.3) + (v(xcore.xr14c6.qb) gt v(xcore.xr14c6.q)+0.3) + (v(xcore.xr14c7.q) gt v(xcore.xr14c7.qb)+0.3) + (v(xcore.xr14c8.qb) gt v(xcore.xr14c8.q)+0.3) + (v(xcore.xr14c9.q) gt v(xcore.xr14c9.qb)+0.3) + (v(xcore.xr14c10.qb) gt v(xcore.xr14c10.q)+0.3) + (v(xcore.xr14c11.q) gt v(xcore.xr14c11.qb)+0.3) + (v(xcore.xr14c12.qb) gt v(xcore.xr14c12.q)+0.3) + (v(xcore.xr14c13.q) gt v(xcore.xr14c13.qb)+0.3) + (v(xcore.xr14c14.qb) gt v(xcore.xr14c14.q)+0.3) + (v(xcore.xr14c15.q) gt v(xcore.xr14c15.qb)+0.3)
 let held = held + (v(xcore.xr15c0.q) gt v(xcore.xr15c0.qb)+0.3) + (v(xcore.xr15c1.qb) gt v(xcore.xr15c1.q)+0.3) + (v(xcore.xr15c2.q) gt v(xcore.xr15c2.qb)+0.3) + (v(xcore.xr15c3.qb) gt v(xcore.xr15c3.q)+0.3) + (v(xcore.xr15c4.q) gt v(xcore.xr15c4.qb)+0.3) + (v(xcore.xr15c5.qb) gt v(xcore.xr15c5.q)+0.3) + (v(xcore.xr15c6.q) gt v(xcore.xr15c6.qb)+0.3) + (v(xcore.xr15c7.qb) gt v(xcore.xr15c7.q)+0.3) + (v(xcore.xr15c8.q) gt v(xcore.xr15c8.qb)+0.3) + (v(xcore.xr15c9.qb) gt v(xcore.xr15c9.q)+0.3) + (v(xcore.xr15c10.q) gt v(xcore.xr15c10.qb)+0.3) + (v(xcore.xr15c11.qb) gt v(xcore.xr15c11.q)+0.3) + (v(xcore.xr15c12.q) gt v(xcore.xr15c12.qb)+0.3) + (v(xcore.xr15c13.qb) gt v(xcore.xr15c13.q)+0.3) + (v(xcore.xr15c14.q) gt v(xcore.xr15c14.qb)+0.3) + (v(xcore.xr15c15.qb) gt v(xcore.xr15c15.q)+0.3)
 meas tran zero_held find held at=5m
+* the start switch works against the clamp through 1 kOhm, so the start may sit a few millivolts off its level
+if abs(zero_start) > 0.05
+  echo "error: the source line did not start at 0 V"
+  quit 1
+end
+if zero_held ne 256
+  echo "error: the checkerboard did not hold after the start at 0 V"
+  quit 1
+end
 
 * start from 0.6 V
 alter vstart dc=0.6
@@ -393,6 +402,14 @@ let held = held + (v(xcore.xr13c0.q) gt v(xcore.xr13c0.qb)+0.3) + (v(xcore.xr13c
 let held = held + (v(xcore.xr14c0.qb) gt v(xcore.xr14c0.q)+0.3) + (v(xcore.xr14c1.q) gt v(xcore.xr14c1.qb)+0.3) + (v(xcore.xr14c2.qb) gt v(xcore.xr14c2.q)+0.3) + (v(xcore.xr14c3.q) gt v(xcore.xr14c3.qb)+0.3) + (v(xcore.xr14c4.qb) gt v(xcore.xr14c4.q)+0.3) + (v(xcore.xr14c5.q) gt v(xcore.xr14c5.qb)+0.3) + (v(xcore.xr14c6.qb) gt v(xcore.xr14c6.q)+0.3) + (v(xcore.xr14c7.q) gt v(xcore.xr14c7.qb)+0.3) + (v(xcore.xr14c8.qb) gt v(xcore.xr14c8.q)+0.3) + (v(xcore.xr14c9.q) gt v(xcore.xr14c9.qb)+0.3) + (v(xcore.xr14c10.qb) gt v(xcore.xr14c10.q)+0.3) + (v(xcore.xr14c11.q) gt v(xcore.xr14c11.qb)+0.3) + (v(xcore.xr14c12.qb) gt v(xcore.xr14c12.q)+0.3) + (v(xcore.xr14c13.q) gt v(xcore.xr14c13.qb)+0.3) + (v(xcore.xr14c14.qb) gt v(xcore.xr14c14.q)+0.3) + (v(xcore.xr14c15.q) gt v(xcore.xr14c15.qb)+0.3)
 let held = held + (v(xcore.xr15c0.q) gt v(xcore.xr15c0.qb)+0.3) + (v(xcore.xr15c1.qb) gt v(xcore.xr15c1.q)+0.3) + (v(xcore.xr15c2.q) gt v(xcore.xr15c2.qb)+0.3) + (v(xcore.xr15c3.qb) gt v(xcore.xr15c3.q)+0.3) + (v(xcore.xr15c4.q) gt v(xcore.xr15c4.qb)+0.3) + (v(xcore.xr15c5.qb) gt v(xcore.xr15c5.q)+0.3) + (v(xcore.xr15c6.q) gt v(xcore.xr15c6.qb)+0.3) + (v(xcore.xr15c7.qb) gt v(xcore.xr15c7.q)+0.3) + (v(xcore.xr15c8.q) gt v(xcore.xr15c8.qb)+0.3) + (v(xcore.xr15c9.qb) gt v(xcore.xr15c9.q)+0.3) + (v(xcore.xr15c10.q) gt v(xcore.xr15c10.qb)+0.3) + (v(xcore.xr15c11.qb) gt v(xcore.xr15c11.q)+0.3) + (v(xcore.xr15c12.q) gt v(xcore.xr15c12.qb)+0.3) + (v(xcore.xr15c13.qb) gt v(xcore.xr15c13.q)+0.3) + (v(xcore.xr15c14.q) gt v(xcore.xr15c14.qb)+0.3) + (v(xcore.xr15c15.qb) gt v(xcore.xr15c15.q)+0.3)
 meas tran high_held find held at=5m
+if abs(high_start - 0.6) > 0.05
+  echo "error: the source line did not start at 0.6 V"
+  quit 1
+end
+if high_held ne 256
+  echo "error: the checkerboard did not hold after the start at 0.6 V"
+  quit 1
+end
 
 let start_spread_mv = abs(tran1.zero_end - high_end)*1000
 let offset_mv = tran1.zero_end*1000

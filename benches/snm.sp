@@ -2,6 +2,10 @@ hold and read SNM of open-loop probe cells at the core's sleep offset
 .include $ROOT/spice/core.spice
 .param with_core=1 held_vssc=0
 
+* largest sleep offset at 1.08 V: ss_cold with the clamp's threshold 4.5 sigma high (89 mV at
+* 19.8 mV sigma, as a gate offset), every other device nominal, gave 366.6 mV
+.param largest_offset=0.367
+
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vss vss 0 0
@@ -342,6 +346,8 @@ vsweep sweep 0 0
 
 .endif
 
+vlargest largest 0 {largest_offset}
+
 * probe bitlines and wordline
 vprobe_bit probe_bit 0 {vdd}
 vprobe_wl probe_wl_s 0 0
@@ -539,15 +545,23 @@ print vssc_trip
 print vssc_start_mv
 print vssc_trip_mv
 print vssc_end_mv
-let inputs = v(sweep)
+
+* probes held at the largest offset at every corner, which this corner must not exceed
+let largest_offset_mv = @vlargest[dc] * 1000
+print largest_offset_mv
+if offset_mv > largest_offset_mv
+  echo "error: the sleep offset of this corner is above the largest offset that the probes hold"
+  quit 1
+end
 let rail = v(vdd)
-let first = inputs[1]
+let first = floor(largest_offset_mv / 5) * 0.005
 let supply = rail[0]
 let wordline = @vdd[dc]
 set first = $&first
 set supply = $&supply
 set wordline = $&wordline
-set held_vssc = $&vssc_trip
+let held_volts = largest_offset_mv / 1000
+set held_vssc = $&held_volts
 
 * hold sweep from the grid point below the offset
 * the core leaves the circuit first, as its 1543 devices would take nine tenths of every iteration

@@ -11,7 +11,7 @@ xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 .include $ROOT/build/stim/start_budlow.sp
 
 .control
-save i(vsupply) v(xdut.xmacro.xcore.vssc) @n.xdut.xmacro.xcore.xdriver.xfoot.nsg13_lv_nmos[ids] @n.xdut.xmacro.xcore.xdriver.xclamp.nsg13_lv_nmos[ids] @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
+save i(vsupply) v(sleep) v(clk) v(xdut.xmacro.xcore.vssc) @n.xdut.xmacro.xcore.xdriver.xfoot.nsg13_lv_nmos[ids] @n.xdut.xmacro.xcore.xdriver.xclamp.nsg13_lv_nmos[ids] @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
 tran 1n 1.10178m 0 2u uic
 let source_line = @n.xdut.xmacro.xcore.xdriver.xfoot.nsg13_lv_nmos[ids] + @n.xdut.xmacro.xcore.xdriver.xclamp.nsg13_lv_nmos[ids]
 * the kit pmos reports its channel current positive from source to drain
@@ -22,6 +22,7 @@ let offset_mv = offset * 1000
 echo "offset_mv = $&offset_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata standby.txt i(vsupply) source_line sequencer
+wrdata standby.txt i(vsupply) source_line sequencer v(sleep) v(clk)
+shell cp $ROOT/build/stim/standby.ops standby.ops
 .endc
 .end

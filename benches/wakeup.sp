@@ -16,12 +16,17 @@ save v(sleep) v(vdd_source) v(xdut.xcore.vssc)
 tran 0.1n 5.000625m 0 10u uic
 meas tran supply find v(vdd_source) at=1u
 let half = 0.5 * supply
-meas tran sleep_settled find v(xdut.xcore.vssc) at=5.00047m
-meas tran released when v(sleep)=$&half fall=last
-meas tran grounded when v(xdut.xcore.vssc)=0.02 fall=last
-let t_wake_ns = (grounded - released) * 1e9
-let vssc_before_mv = sleep_settled * 1000
+meas tran vssc_before find v(xdut.xcore.vssc) when v(sleep)=$&half fall=last
+* one trig and targ measure, as the difference of two times near 5 ms printed with six digits loses the nanoseconds
+meas tran t_wake trig v(sleep) val=$&half fall=last targ v(xdut.xcore.vssc) val=0.02 fall=last
+let t_wake_ns = t_wake * 1e9
+let vssc_before_mv = vssc_before * 1000
 echo "t_wake_ns = $&t_wake_ns"
 echo "vssc_before_mv = $&vssc_before_mv"
+* a source line still near ground at the release would give a wake-up time without the discharge of the offset
+if vssc_before_mv < 100
+  echo "error: the source line had not settled at its sleep offset before SLEEP fell"
+  quit 1
+end
 .endc
 .end

@@ -12,10 +12,12 @@ of FILE (v(q3) or q3) and LEVEL is 0 or 1.  Blank lines and text after # are
 ignored.  The deck can write the file with echo, for instance
 `echo 3 v(q0) 1 >> $SIGNOFF_DIR/access_reads.txt`.
 
-A read's access time runs from its CLK edge to the first crossing of VDD/2 by
-the output towards LEVEL.  The output must cross inside its cycle (before the
-next rising edge of CLK, or the end of the record) and still be on the
-LEVEL side at the end of the cycle, so every read must change its output.
+A read's access time runs from its CLK edge to the last crossing of VDD/2 by
+the output towards LEVEL before the next rising edge of CLK (or the end of the
+record).  An output that crosses, falls back and crosses again is read when it
+settles, not at its first crossing, so a bounce on Q counts against the
+access time.  The output must still be on the LEVEL side at the end of the
+cycle, so every read must change its output.
 VDD is the CLK high level (the median of the samples above the middle of its
 swing) unless --vdd gives it.
 """
@@ -93,7 +95,7 @@ def access_times(path, reads_path, vdd=None):
         final = values[max(index for index, t in enumerate(time) if t <= stop)]
         if (final > half) != bool(level):
             raise MeasureError(f"{output} leaves {level} again before the end of the cycle of CLK edge {edge}")
-        results.append((edge, output, level, arrivals[0] - start))
+        results.append((edge, output, level, arrivals[-1] - start))
     return results
 
 

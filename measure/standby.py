@@ -2,21 +2,36 @@
 
 A current counts as settled when the time-weighted mean over the last tenth of
 the record differs from the mean over the tenth before it by at most 2 % of
-the larger of the two.  The figure is the mean over the last tenth.
+the larger of the two.  The figure is the mean over the last tenth.  A current
+that is exactly zero over both tenths fails, as no device leaks exactly zero
+and such a vector is not connected to what it names.
 
-    python3 -m measure.standby [FILE] --name i_sleep_na=-i(vdd) --scale 1e9
-        --ratio reduction=i(vssc_on)/i(vssc_sleep)
+    python3 -m measure.standby [FILE] --name i_sleep_na=-i(vdd)@sleep --scale 1e9
+        --ratio reduction=i(vssc)@awake/i(vssc)@sleep --hold v(sleep)
 
 FILE defaults to $SIGNOFF_DIR/standby.txt.  A vector name with a leading
 minus sign is negated, which turns the current ngspice reports through a
 supply source into the current drawn from it.  --scale multiplies every
 --name figure; ratios are taken between settled means and are never scaled.
 
-A vector may carry a window, VECTOR@START:STOP in seconds, for a record that
-holds several states one after another; the rule above then applies to that
-window alone (its last tenth against the tenth before).
-"""
+A vector may carry a window, VECTOR@MARK, for a record that holds several
+states one after another.  The window runs from the line of kind MARK in the
+operations file of the stimulus program to the next line of that file, and
+the rule above then applies to that window alone (its last tenth against the
+tenth before).  The operations file (--marks, by default standby.ops beside
+FILE) is the one scripts/stimulus.py writes, one line a mark or operation:
 
+    KIND TIME_NS ADDRESS DATA_HEX
+
+A mark must appear exactly once and must not be the last line.
+
+--hold VECTOR names a vector of the record, such as an input pin, that must
+stay on one side of the middle of its swing through every window, and
+--hold VECTOR@MARK through the window of that mark alone.  A window whose
+held vector crosses has left its state and fails, and so does a window that
+no --hold applies to.  The first 1 % of a window is not checked, because the
+edge that opens the window at its mark is still finishing there.
+"""
 import argparse
 import math
 import os
@@ -24,6 +39,7 @@ import sys
 
 WINDOW = 0.1
 TOLERANCE = 0.02
+HOLD_SKIP = 0.01
 
 
 class MeasureError(Exception):
@@ -118,26 +134,117 @@ def settled_mean(time, values, name="current", window=WINDOW, tolerance=TOLERANC
     last = window_mean(time, values, last_start, end)
     before = window_mean(time, values, before_start, last_start)
     scale = max(abs(last), abs(before))
+    if scale == 0:
+        raise MeasureError(f"{name}: exactly zero over the last two tenths of its window")
     if abs(last - before) > tolerance * scale:
         raise MeasureError(
             f"{name}: not settled, mean {before:.4g} then {last:.4g} over the last two tenths of the record")
     return last
 
 
-def parse_window(text, name):
-    start, separator, stop = text.partition(":")
-    try:
-        span = (float(start), float(stop))
-    except ValueError:
-        raise MeasureError(f"{name}: window '{text}' is not START:STOP in seconds") from None
-    if not separator or span[1] <= span[0]:
-        raise MeasureError(f"{name}: window '{text}' is not START:STOP in seconds")
-    return span
+def read_marks(path):
+    """[(kind, seconds)] of an operations file, in its order."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    marks = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split("#", 1)[0].split()
+            if not fields:
+                continue
+            if len(fields) != 4:
+                raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected KIND TIME_NS ADDRESS DATA")
+            kind, nanoseconds, address, data = fields
+            try:
+                seconds = float(nanoseconds) * 1e-9
+                int(address)
+                int(data, 16)
+            except ValueError:
+                raise MeasureError(f"{path}: line {number} is not KIND TIME_NS ADDRESS DATA: '{line.strip()}'") from None
+            if not math.isfinite(seconds):
+                raise MeasureError(f"{path}: line {number} holds a non-finite time")
+            if marks and seconds < marks[-1][1]:
+                raise MeasureError(f"{path}: line {number} goes back in time")
+            marks.append((kind, seconds))
+    if not marks:
+        raise MeasureError(f"{path}: holds no mark")
+    return marks
 
 
-def settled_current(columns, name, path="record"):
-    expression, separator, window = name.partition("@")
-    span = parse_window(window, name) if separator else None
+def mark_window(marks, mark, path="marks"):
+    """(start, stop) in seconds from the mark to the next line."""
+    found = [index for index, (kind, _) in enumerate(marks) if kind == mark]
+    if not found:
+        kinds = ", ".join(sorted({kind for kind, _ in marks}))
+        raise MeasureError(f"{path}: no mark '{mark}' (has {kinds})")
+    if len(found) > 1:
+        raise MeasureError(f"{path}: mark '{mark}' appears {len(found)} times")
+    index = found[0]
+    if index + 1 == len(marks):
+        raise MeasureError(f"{path}: mark '{mark}' is the last line, so its window has no end")
+    start, stop = marks[index][1], marks[index + 1][1]
+    if stop <= start:
+        raise MeasureError(f"{path}: the window of mark '{mark}' has no duration")
+    return start, stop
+
+
+def check_hold(columns, vector_name, mark, span, path="record"):
+    """Fail when the vector crosses the middle of its swing inside the window."""
+    values = vector(columns, vector_name, path)
+    low, high = min(values), max(values)
+    # a vector that never swings holds every window
+    if high - low < 0.1:
+        return
+    middle = 0.5 * (low + high)
+    start, stop = span
+    first = start + HOLD_SKIP * (stop - start)
+    sides = {value > middle for t, value in zip(columns["time"], values) if first <= t <= stop}
+    if len(sides) > 1:
+        raise MeasureError(f"window '{mark}' leaves its state: {vector_name} crosses {middle:.3g} "
+                           f"between {start:.6g} s and {stop:.6g} s")
+
+
+class Windows:
+    """Mark windows of one record, read once, with their held vectors checked."""
+
+    def __init__(self, columns, path, marks_path, holds):
+        self.columns = columns
+        self.path = path
+        self.marks_path = marks_path
+        self.marks = None
+        self.holds = []
+        for text in holds:
+            vector_name, separator, mark = text.partition("@")
+            if not vector_name or separator and not mark:
+                raise MeasureError(f"--hold wants VECTOR or VECTOR@MARK, got '{text}'")
+            self.holds.append((vector_name, mark or None))
+        self.used = set()
+
+    def span(self, mark, name):
+        if not mark:
+            raise MeasureError(f"{name}: window wants a mark name after @")
+        if self.marks is None:
+            self.marks = read_marks(self.marks_path)
+        span = mark_window(self.marks, mark, self.marks_path)
+        held = [vector_name for vector_name, only in self.holds if only in (None, mark)]
+        if not held:
+            raise MeasureError(f"{name}: no --hold applies to window '{mark}', so its state is unchecked")
+        for vector_name in held:
+            check_hold(self.columns, vector_name, mark, span, self.path)
+        self.used.add(mark)
+        return span
+
+    def check_holds_used(self):
+        for vector_name, only in self.holds:
+            if only is None and not self.used:
+                raise MeasureError(f"--hold {vector_name}: no window is measured")
+            if only is not None and only not in self.used:
+                raise MeasureError(f"--hold {vector_name}@{only}: window '{only}' is not measured")
+
+
+def settled_current(columns, name, windows, path="record"):
+    expression, separator, mark = name.partition("@")
+    span = windows.span(mark, name) if separator else None
     negate = expression.startswith("-")
     values = vector(columns, expression.lstrip("-"), path)
     mean = settled_mean(columns["time"], values, name, span=span)
@@ -151,26 +258,25 @@ def split_assignment(text, option):
     return figure, expression
 
 
-def figures(path, names, ratios, scale=1.0):
+def figures(path, names, ratios, scale=1.0, marks=None, holds=()):
     """Return the figures, in order, as (name, value) pairs."""
     _, columns = read_wrdata(path)
+    marks = marks or os.path.join(os.path.dirname(os.path.abspath(path)), "standby.ops")
+    windows = Windows(columns, path, marks, holds)
     results = []
     for text in names:
         figure, expression = split_assignment(text, "--name")
-        results.append((figure, settled_current(columns, expression, path) * scale))
+        results.append((figure, settled_current(columns, expression, windows, path) * scale))
     for text in ratios:
         figure, expression = split_assignment(text, "--ratio")
         numerator, separator, denominator = expression.partition("/")
         if not separator or not numerator or not denominator:
             raise MeasureError(f"--ratio wants FIGURE=A/B, got '{text}'")
-        top = settled_current(columns, numerator, path)
-        bottom = settled_current(columns, denominator, path)
-        if bottom == 0:
-            raise MeasureError(f"{figure}: {denominator} settles at zero")
-        ratio = top / bottom
+        ratio = settled_current(columns, numerator, windows, path) / settled_current(columns, denominator, windows, path)
         if ratio < 0:
             raise MeasureError(f"{figure}: {numerator} and {denominator} have opposite signs")
         results.append((figure, ratio))
+    windows.check_holds_used()
     return results
 
 
@@ -180,6 +286,8 @@ def main(argv=None):
     parser.add_argument("--name", action="append", default=[], metavar="FIGURE=VECTOR")
     parser.add_argument("--ratio", action="append", default=[], metavar="FIGURE=A/B")
     parser.add_argument("--scale", type=float, default=1.0)
+    parser.add_argument("--marks")
+    parser.add_argument("--hold", action="append", default=[], metavar="VECTOR[@MARK]")
     args = parser.parse_args(argv)
 
     try:
@@ -192,7 +300,7 @@ def main(argv=None):
         return 2
 
     try:
-        results = figures(path, args.name, args.ratio, args.scale)
+        results = figures(path, args.name, args.ratio, args.scale, args.marks, args.hold)
     except MeasureError as error:
         print(f"standby: {error}", file=sys.stderr)
         return 1

@@ -24,10 +24,11 @@ def checkerboard(word):
 
 
 class Program:
-    def __init__(self, first_rise_ns=50.0):
+    def __init__(self, first_rise_ns=50.0, wake=WAKE_COUNT):
         self.time = first_rise_ns - PERIOD_NS / 2
+        self.wake = wake
         self.state = {name: 0 for name in SIGNALS}
-        self.state.update({f"wake{i}": (WAKE_COUNT >> i) & 1 for i in range(4)})
+        self.state.update({f"wake{i}": (wake >> i) & 1 for i in range(4)})
         self.events = [(0.0, dict(self.state))]
         self.ops = []
         self.edges = 0
@@ -108,12 +109,14 @@ def reset_and_wake(program):
     for _ in range(2):
         program.cycle(rst_n=0)
     program.cycle(rst_n=1)
-    for _ in range(WAKE_COUNT + 2):
+    for _ in range(max(program.wake, 1) + 2):
         program.cycle()
 
 
 def function(sleep_ms=5.0):
-    program = Program()
+    # WAKE = 0 and CLK back within one period of the release, so the READY margin is about
+    # one period less the wake-up, and a sequencer that raises READY early shows
+    program = Program(wake=0)
     reset_and_wake(program)
 
     # checkerboard, consecutive rows with inverse data
@@ -126,9 +129,8 @@ def function(sleep_ms=5.0):
         program.cycle(ce=1, we=1, address=word, data=checkerboard(word) ^ 0xFFFF, kind="blocked")
     program.wait(sleep_ms * 1e6, ce=0, we=0)
     program.mark("wake")
-    program.wait(200.0, sleep=0)
-    program.mark("clock")
-    for _ in range(WAKE_COUNT + 2):
+    program.wait(0.0, sleep=0)
+    for _ in range(program.wake + 2):
         program.cycle()
 
     for word in range(WORDS):
@@ -144,9 +146,15 @@ def access():
     far, near = 15, 14
     program.cycle(ce=1, we=1, address=far, data=0xAAAA, kind="write")
     program.cycle(ce=1, we=1, address=near, data=0x5555, kind="write")
-    program.cycle(ce=1, address=far, kind="read", data=0xAAAA)
     program.cycle(ce=1, address=near, kind="read", data=0x5555)
     program.cycle(ce=1, address=far, kind="read", data=0xAAAA)
+    program.cycle(ce=1, address=near, kind="read", data=0x5555)
+
+    # inverse data, so the far cell is read as a zero after the near row's one
+    program.cycle(ce=1, we=1, address=far, data=0x5555, kind="write")
+    program.cycle(ce=1, we=1, address=near, data=0xAAAA, kind="write")
+    program.cycle(ce=1, address=near, kind="read", data=0xAAAA)
+    program.cycle(ce=1, address=far, kind="read", data=0x5555)
     program.cycle()
     return program
 
@@ -181,8 +189,10 @@ def standby(awake_us=100.0, sleep_ms=1.0, clocked_cycles=10):
     reset_and_wake(program)
     for word in range(WORDS):
         program.cycle(ce=1, we=1, address=word, data=checkerboard(word), kind="write")
+    # every state lies between two marks, which measure.standby takes as its windows
     program.mark("awake")
     program.wait(awake_us * 1e3)
+    program.mark("request")
     program.cycle(sleep=1)
     program.mark("sleep")
     program.wait(sleep_ms * 1e6)
@@ -190,6 +200,20 @@ def standby(awake_us=100.0, sleep_ms=1.0, clocked_cycles=10):
     for _ in range(clocked_cycles):
         program.cycle()
     program.mark("end")
+    return program
+
+
+def seqwake(wake=2, cycles=4):
+    """Asleep from power-up with CLK running, then SLEEP falls at a falling edge of CLK."""
+    program = Program(wake=wake)
+    program.state.update(sleep=1, rst_n=1)
+    program.events = [(0.0, dict(program.state))]
+    for _ in range(2):
+        program.cycle()
+    program.mark("wake")
+    program.cycle(sleep=0)
+    for _ in range(cycles):
+        program.cycle()
     return program
 
 
@@ -224,7 +248,7 @@ def write_start(folder):
         (folder / f"start_{name}.sp").write_text("\n".join(lines) + "\n")
 
 
-PROGRAMS = {"wakeup": wakeup, "function": function, "access": access, "power": power, "standby": standby}
+PROGRAMS = {"wakeup": wakeup, "seqwake": seqwake, "function": function, "access": access, "power": power, "standby": standby}
 
 
 def main():

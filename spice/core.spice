@@ -263,6 +263,4 @@ xr15c15 BL15 BLB15 WL15 VSSC VDD VSS bitcell
 
 * footer and clamp
 xdriver SLP_N VSSC VDD VSS source_driver
-* source line, about 800 um of metal through the 16 rows
-xwire VSSC VSS cparasitic c=80f
 .ends

@@ -31,6 +31,14 @@ def test_worst_in_either_order(name, capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "t_access_ns = 3.2"
 
 
+def test_bouncing_output_is_read_when_it_settles():
+    # both outputs cross at 1.0 ns, fall back and settle at 3.0 ns; rising on edge 2, falling on edge 3
+    results = run("bounce")
+    assert [(edge, output, level) for edge, output, level, _ in results] == [(2, "v(q0)", 1), (3, "v(q1)", 0)]
+    assert results[0][3] == pytest.approx(3.0e-9, abs=1e-12)
+    assert results[1][3] == pytest.approx(3.0e-9, abs=1e-12)
+
+
 def test_vdd_from_clock_or_given():
     assert access.clock_high([0.0, 0.0, 1.08, 1.08, 1.1, 0.0]) == pytest.approx(1.08, abs=0.02)
     low_threshold = run("two_reads", reads="access_two_reads_reads.txt", vdd=0.5)

@@ -62,6 +62,25 @@ def test_worst_probe_in_either_order(name, probe):
     assert worst == probe
 
 
+# hold curves in sleep: the sweep and the low level start at a 0.3 V source line, so the squares
+# of snm_pwl_pair shrink by the 0.7 V box to 0.175 V, and 2/15 and 1/3 of 0.7 V
+def test_sweep_from_the_source_line():
+    sweep, probes = snm.read_curves(CASES / "snm_vssc.txt")
+    assert sweep[0] == pytest.approx(0.3)
+    (_, true0, complement0), (_, true1, complement1) = probes
+    assert snm.lobes(sweep, true0, complement0) == pytest.approx((0.175, 0.175), abs=1e-6)
+    assert snm.lobes(sweep, true1, complement1) == pytest.approx((0.7 * 2 / 15, 0.7 / 3), abs=1e-6)
+    assert snm.lobes(sweep, complement1, true1) == pytest.approx((0.7 / 3, 0.7 * 2 / 15), abs=1e-6)
+    assert snm.worst_snm(CASES / "snm_vssc.txt") == pytest.approx((0.7 * 2 / 15, 1), abs=1e-6)
+
+
+def test_sweep_from_the_source_line_must_reach_the_low_level(tmp_path):
+    # outputs down to 0 V, sweep from 0.3 V: the lower part of the butterfly is missing
+    lines = (CASES / "snm_pwl.txt").read_text().splitlines()
+    with pytest.raises(snm.SnmError, match="sweep \\(0.300 to 1.000 V\\) does not span"):
+        snm.read_curves(broken(tmp_path, "\n".join(lines[:1] + lines[61:]) + "\n"))
+
+
 def test_collapsed_lobe_gives_zero():
     assert snm.cell_snm(*one_probe("snm_monostable.txt")) == 0.0
 
@@ -143,10 +162,16 @@ def test_missing_header(tmp_path):
         snm.read_curves(broken(tmp_path, "\n".join(lines[1:]) + "\n"))
 
 
-def test_unpaired_probe(tmp_path):
-    lines = (CASES / "snm_pwl.txt").read_text().splitlines()
-    lines[0] = "v-sweep t0 c1"
-    with pytest.raises(snm.SnmError, match="lacks"):
+@pytest.mark.parametrize("header, message", [
+    ("v-sweep t0 x0 t1 c1", "probe 0 lacks its complement half c0"),
+    ("v-sweep t0 c0 c1 x1", "c1 lacks its true half"),
+    ("v-sweep c0 c1 c2 c3", "c0 lacks its true half"),
+    ("v-sweep x0 y0 x1 y1", "the file lacks its true half"),
+])
+def test_unpaired_probe(tmp_path, header, message):
+    lines = (CASES / "snm_pwl_pair.txt").read_text().splitlines()
+    lines[0] = header
+    with pytest.raises(snm.SnmError, match=message):
         snm.read_curves(broken(tmp_path, "\n".join(lines) + "\n"))
 
 

@@ -1,3 +1,6 @@
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -55,7 +58,7 @@ def test_drifting_current_fails():
 
 @pytest.mark.parametrize("ratio, message", [
     ("r=i(vssc_on)/i(vssc_sleep)", "opposite signs"),
-    ("r=i(vssc_on)/i(vzero)", "settles at zero"),
+    ("r=i(vssc_on)/i(vzero)", "i\\(vzero\\): exactly zero"),
     ("r=i(vssc_on)", "FIGURE=A/B"),
 ])
 def test_bad_ratios(ratio, message):
@@ -94,41 +97,124 @@ def test_cli_failures(capsys, monkeypatch):
     assert standby.main(["--name", "i=-i(vdd)"]) == 2
 
 
-def two_states(path):
-    """Sleep at 100 nA for 1 ms, then awake at 300 nA for 1 ms."""
-    lines = ["time i(vsupply)"]
-    for step in range(201):
-        time = step * 1e-5
-        current = -100e-9 if time < 1e-3 else -300e-9
-        lines.append(f"{time:.6e} {current:.6e}")
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
+# awake at 300 nA until 1 ms, then asleep settling to 100 nA; marks awake at 10 us, sleep at 1 ms, end at 2 ms
+def windows(names, ratios=(), marks="states", holds=("v(sleep)",)):
+    return dict(standby.figures(path("states"), names, list(ratios), 1e9, str(CASES / f"standby_{marks}.ops"), holds))
 
 
-def test_window_picks_each_state(tmp_path):
-    path = two_states(tmp_path / "states.txt")
-    results = dict(standby.figures(path, ["sleep=-i(vsupply)@0.5e-3:0.95e-3", "awake=-i(vsupply)@1.5e-3:2e-3"],
-                                   [], scale=1e9))
-    assert results["sleep"] == pytest.approx(100, rel=1e-3)
+def test_window_picks_each_state():
+    results = windows(["awake=-i(vsupply)@awake", "asleep=-i(vsupply)@sleep"])
     assert results["awake"] == pytest.approx(300, rel=1e-3)
+    assert results["asleep"] == pytest.approx(100, rel=1e-3)
 
 
-def test_window_ratio_in_both_orders(tmp_path):
-    path = two_states(tmp_path / "states.txt")
-    up = dict(standby.figures(path, [], ["r=-i(vsupply)@1.5e-3:2e-3/-i(vsupply)@0.5e-3:0.95e-3"]))
-    down = dict(standby.figures(path, [], ["r=-i(vsupply)@0.5e-3:0.95e-3/-i(vsupply)@1.5e-3:2e-3"]))
-    assert up["r"] == pytest.approx(3.0, rel=1e-3)
-    assert down["r"] == pytest.approx(1 / 3, rel=1e-3)
+def test_window_ratio_in_both_orders():
+    results = windows([], ["up=i(vsupply)@awake/i(vsupply)@sleep", "down=i(vsupply)@sleep/i(vsupply)@awake"])
+    assert results["up"] == pytest.approx(3.0, rel=1e-3)
+    assert results["down"] == pytest.approx(1 / 3, rel=1e-3)
 
 
-def test_window_across_a_step_is_not_settled(tmp_path):
-    path = two_states(tmp_path / "states.txt")
-    with pytest.raises(standby.MeasureError, match="not settled"):
-        standby.figures(path, ["x=-i(vsupply)@0.5e-3:1.1e-3"], [])
+def test_window_ends_at_the_next_line():
+    marks = standby.read_marks(str(CASES / "standby_states.ops"))
+    assert standby.mark_window(marks, "awake") == pytest.approx((10e-6, 1e-3))
+    assert standby.mark_window(marks, "sleep") == pytest.approx((1e-3, 2e-3))
 
 
-@pytest.mark.parametrize("window", ["1e-3", "2e-3:1e-3", "a:b", "0:3e-3"])
-def test_bad_window_fails(tmp_path, window):
-    path = two_states(tmp_path / "states.txt")
-    with pytest.raises(standby.MeasureError):
-        standby.figures(path, [f"x=-i(vsupply)@{window}"], [])
+def test_window_that_leaves_its_state_fails():
+    # the stale awake window runs on 0.5 ms into sleep, where the current has settled again
+    with pytest.raises(MeasureError, match="window 'awake' leaves its state: v\\(sleep\\) crosses"):
+        windows(["awake=-i(vsupply)@awake"], marks="stale")
+
+
+def test_window_state_is_checked_only_where_held():
+    with pytest.raises(MeasureError, match="state is unchecked"):
+        windows(["awake=-i(vsupply)@awake"], holds=())
+    with pytest.raises(MeasureError, match="state is unchecked"):
+        windows(["awake=-i(vsupply)@awake"], holds=("v(sleep)@sleep",))
+    results = windows(["asleep=-i(vsupply)@sleep"], marks="stale", holds=("v(sleep)@sleep",))
+    assert results["asleep"] == pytest.approx(100, rel=1e-3)
+
+
+@pytest.mark.parametrize("holds, message", [
+    (("v(sleep)@clocked",), "window 'clocked' is not measured"),
+    (("v(sleep)@",), "VECTOR or VECTOR@MARK"),
+    (("v(clk)",), "no vector 'v\\(clk\\)'"),
+])
+def test_bad_holds(holds, message):
+    with pytest.raises(MeasureError, match=message):
+        windows(["asleep=-i(vsupply)@sleep"], holds=("v(sleep)",) + holds)
+
+
+def test_hold_without_window():
+    with pytest.raises(MeasureError, match="no window is measured"):
+        standby.figures(path("states"), ["i=-i(vsupply)"], [], holds=["v(sleep)"])
+
+
+@pytest.mark.parametrize("marks, message", [
+    ("missing", "standby_missing.ops: no such file"),
+    ("garbled", "line 4 is not KIND TIME_NS ADDRESS DATA"),
+    ("truncated", "line 5 has 2 fields"),
+    ("backwards", "line 5 goes back in time"),
+    ("repeated", "mark 'sleep' appears 2 times"),
+])
+def test_bad_marks_raise(marks, message):
+    with pytest.raises(MeasureError, match=message):
+        windows(["asleep=-i(vsupply)@sleep"], marks=marks)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("x=-i(vsupply)@wake", "no mark 'wake' \\(has awake, end, sleep, write\\)"),
+    ("x=-i(vsupply)@end", "'end' is the last line"),
+    ("x=-i(vsupply)@", "wants a mark name"),
+])
+def test_bad_window_names(name, message):
+    with pytest.raises(MeasureError, match=message):
+        windows([name])
+
+
+def test_marks_default_beside_the_record(tmp_path, capsys):
+    (tmp_path / "standby.txt").write_text((CASES / "standby_states.txt").read_text())
+    (tmp_path / "standby.ops").write_text((CASES / "standby_states.ops").read_text())
+    code = standby.main([str(tmp_path / "standby.txt"), "--scale", "1e9", "--hold", "v(sleep)",
+                         "--name", "i_sleep_na=-i(vsupply)@sleep"])
+    assert code == 0
+    assert capsys.readouterr().out.splitlines() == ["i_sleep_na = 100"]
+    (tmp_path / "standby.ops").unlink()
+    assert standby.main([str(tmp_path / "standby.txt"), "--hold", "v(sleep)", "--name", "i=-i(vsupply)@sleep"]) == 1
+    assert "standby.ops: no such file" in capsys.readouterr().err
+
+
+def test_window_with_one_sample_in_a_tenth_fails():
+    # 11 samples over 1 s: the tenth before the last of the 0.5 s window holds only the sample at 0.9 s
+    time = [0.1 * index for index in range(11)]
+    with pytest.raises(MeasureError, match="fewer than two samples between 0.9 s and 0.95 s"):
+        standby.settled_mean(time, [1.0] * 11, span=(0.5, 1.0))
+    assert standby.settled_mean(time, [1.0] * 11, span=(0.0, 1.0)) == pytest.approx(1.0)
+
+
+def test_zero_current_is_not_settled():
+    # at zero the 2 % threshold is zero too, so a disconnected vector would pass as settled
+    time = [0.1 * index for index in range(101)]
+    with pytest.raises(MeasureError, match="exactly zero"):
+        standby.settled_mean(time, [0.0] * 101)
+    assert standby.settled_mean(time, [-1e-15] * 101) == pytest.approx(-1e-15, rel=1e-9)
+
+
+def test_stimulus_marks_bound_the_states(tmp_path):
+    # no SLEEP edge inside any window, and no CLK edge inside the awake and sleep windows,
+    # other than the 100 ps edge that opens a window at its mark
+    root = Path(__file__).resolve().parent.parent
+    subprocess.run([sys.executable, str(root / "scripts" / "stimulus.py"), "--out", str(tmp_path), "standby"], check=True)
+    marks = standby.read_marks(str(tmp_path / "standby.ops"))
+    sources = (tmp_path / "standby_sources.sp").read_text().splitlines()
+
+    def edges(pin):
+        line = next(line for line in sources if line.startswith(f"vsource_{pin} "))
+        return [float(time) for time in re.findall(r"([0-9.]+e[-+][0-9]+) \{", line)]
+
+    for mark, pins in (("awake", ["sleep", "clk"]), ("sleep", ["sleep", "clk"]), ("clocked", ["sleep"])):
+        start, stop = standby.mark_window(marks, mark)
+        for pin in pins:
+            inside = [time for time in edges(pin) if start + 101e-12 < time < stop - 1e-12]
+            assert not inside, f"{pin} changes inside the {mark} window at {inside[0]:.6g} s"
+    assert len(edges("clk")) > 0 and len(edges("sleep")) == 2

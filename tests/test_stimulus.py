@@ -25,8 +25,8 @@ def test_every_edge_keeps_its_width(tmp_path, name):
 
 
 def test_pins_that_start_high_follow_the_supply_ramp(tmp_path):
-    subprocess.run([sys.executable, "scripts/stimulus.py", "--out", str(tmp_path), "function"], check=True)
-    lines = (tmp_path / "function_sources.sp").read_text().splitlines()[1:]
+    subprocess.run([sys.executable, "scripts/stimulus.py", "--out", str(tmp_path), "wakeup"], check=True)
+    lines = (tmp_path / "wakeup_sources.sp").read_text().splitlines()[1:]
     wake = {line.split()[0]: line for line in lines if line.startswith("vsource_wake")}
     assert "pwl(0 0 5.000000000000e-08 {vdd*1})" in wake["vsource_wake0"]
     assert "pwl(0 0 5.000000000000e-08 {vdd*1})" in wake["vsource_wake1"]

@@ -1,0 +1,20 @@
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SIGNOFF ?= signoff
+
+.PHONY: layout drc lvs pex layout-plot
+
+# the script takes under a second, so it always runs
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
+
+drc: layout
+	$(SIGNOFF) run signoff/core.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/core.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/core.toml core
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png

@@ -1,0 +1,17 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+source, target = sys.argv[1], sys.argv[2]
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.load_layout(source, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(target, 1000, 760)

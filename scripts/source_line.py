@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Names the devices that carry the core's source-line current, for an ngspice deck.
+
+    python3 scripts/source_line.py [--save] PATH NETLIST [NETLIST ...]
+
+The NETLIST files hold what the run simulates, with the subcircuit `core` as a
+schematic (source_driver inside) or as a flat extraction. PATH is the core's
+instance path in the deck, for example xdut.xmacro.xcore. Every lv NMOS of the
+core with one diffusion on the source line and the other on VSS carries the
+source-line current: the footer, its fingers and the clamp.
+
+The output is one line: with --save the drain-current vectors to save,
+separated by spaces, and without it their sum as an expression with no spaces,
+each term signed so that the sum flows from the source line into VSS whichever
+way the device was extracted. A deck reads it by backquote substitution:
+
+    set source_line = `python3 $ROOT/scripts/source_line.py xdut.xcore run.sp cells.spice`
+"""
+
+import argparse
+import sys
+
+NMOS = "sg13_lv_nmos"
+KIT = (NMOS, "sg13_lv_pmos")
+SOURCE_LINE = "vssc"
+GROUND = "vss"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of every .subckt, names and nodes in lower case."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current:
+                raise NetlistError(f"subcircuit {current[0]} is not closed before {words[1]}")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if not current:
+                raise NetlistError(".ends without .subckt")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current and words[0].startswith("x"):
+            current[2].append(words)
+    if current:
+        raise NetlistError(f"subcircuit {current[0]} is not closed")
+    return found
+
+
+def devices(library, name, nets, path):
+    """Yield (instance path, kit model, [d, g, s, b]) of every kit MOS below one subcircuit."""
+    ports, elements = library[name]
+    if len(nets) != len(ports):
+        raise NetlistError(f"{path}: {len(nets)} nodes for the {len(ports)} ports of {name}")
+    mapping = dict(zip(ports, nets))
+    for words in elements:
+        positional = [word for word in words[1:] if "=" not in word]
+        model, nodes = positional[-1], positional[:-1]
+        local = [mapping.get(node, f"{path}.{node}") for node in nodes]
+        instance = f"{path}.{words[0]}"
+        if model in KIT:
+            if len(local) != 4:
+                raise NetlistError(f"{instance}: a kit MOS needs four nodes")
+            yield instance, model, local
+        elif model in library:
+            yield from devices(library, model, local, instance)
+
+
+def source_line_devices(text, path):
+    library = subcircuits(text)
+    if "core" not in library:
+        raise NetlistError("the netlist has no subcircuit core")
+    ports, _ = library["core"]
+    found = []
+    for instance, model, (drain, _, source, _) in devices(library, "core", ports, path.lower()):
+        if model != NMOS:
+            continue
+        internal = f"{path.lower()}.{SOURCE_LINE}"
+        ends = {drain, source}
+        if ends == {internal, GROUND}:
+            found.append((instance, 1 if drain == internal else -1))
+    if not found:
+        raise NetlistError("no NMOS of the core joins the source line to VSS")
+    return found
+
+
+def probe(instance):
+    return f"@n.{instance}.n{NMOS}[ids]"
+
+
+def save_line(found):
+    return " ".join(probe(instance) for instance, _ in found)
+
+
+def sum_line(found):
+    return "".join(("+" if sign > 0 else "-") + probe(instance) for instance, sign in found).lstrip("+")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/source_line.py")
+    parser.add_argument("--save", action="store_true")
+    parser.add_argument("path")
+    parser.add_argument("netlists", nargs="+")
+    arguments = parser.parse_args(argv)
+    try:
+        text = ""
+        for netlist in arguments.netlists:
+            with open(netlist) as handle:
+                text += handle.read() + "\n"
+        found = source_line_devices(text, arguments.path)
+    except (OSError, NetlistError) as error:
+        print(f"source_line: {error}", file=sys.stderr)
+        return 1
+    print(save_line(found) if arguments.save else sum_line(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
