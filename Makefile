@@ -3,12 +3,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STIMULUS := function access power standby wakeup seqwake
-SAMPLES ?= 5
+CROSSED_BENCHES := seqwake snm offset saoffset split wakeup
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 
 include rtl/seq.mk
 include layout/layout.mk
 
-.PHONY: all build stimulus typ corners test check clean
+.PHONY: all build stimulus typ corners crossed test check clean
 
 all: build
 
@@ -23,10 +24,13 @@ build/stim/%_sources.sp: scripts/stimulus.py
 typ: build
 	$(SIGNOFF) sim signoff/budlow.toml macro --corner tt
 
-# every row at its corners with its samples, then the function sequence under mismatch
+# every row at its corners with its samples, the long mismatch runs too
 corners: build
-	$(SIGNOFF) run signoff/budlow.toml --only spec
-	$(SIGNOFF) sim signoff/sweeps/function_mismatch.toml macro --corner tt --samples $(SAMPLES) --out build/signoff/function_mismatch
+	$(SIGNOFF) run signoff/sweeps/corners.toml
+
+# each block's shortest bench at the crossed corners
+crossed: build
+	$(SIGNOFF) sim signoff/sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 2 --out build/crossed
 
 test: build
 	$(PYTHON) -m pytest -q tests

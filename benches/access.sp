@@ -7,6 +7,9 @@ budlow access: far row and far column, read both ways
 .include $ROOT/build/stim/access_sources.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/budlow_seq_cosim.vvp"] delay=10p
 
+* the default tolerance, as in the function bench, for half the Newton iterations
+.options reltol=1e-3
+
 xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 SLEEP RST_N READY SLEEP_ACK ACC_EN_SEQ READY_SEQ SEQ_RST_N VDD_SEQ VDD_M 0 macro
 
 .include $ROOT/build/stim/start_macro.sp

@@ -1,5 +1,6 @@
 sense amplifier input offset by bisection
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/bitcell.spice
 
 .param vcm={vdd-0.05}
 .csparam supply={vdd}

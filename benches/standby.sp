@@ -11,9 +11,12 @@ xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 .include $ROOT/build/stim/start_budlow.sp
 
 .control
-save i(vsupply) v(sleep) v(clk) v(xdut.xmacro.xcore.vssc) @n.xdut.xmacro.xcore.xdriver.xfoot.nsg13_lv_nmos[ids] @n.xdut.xmacro.xcore.xdriver.xclamp.nsg13_lv_nmos[ids] @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
+* footer and clamp by name from the simulated netlist, since the extraction renumbers them
+set source_line_probes = ( `python3 $ROOT/scripts/source_line.py --save xdut.xmacro.xcore run.sp cells.spice` )
+set source_line_sum = `python3 $ROOT/scripts/source_line.py xdut.xmacro.xcore run.sp cells.spice`
+save i(vsupply) v(sleep) v(clk) v(xdut.xmacro.xcore.vssc) $source_line_probes @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
 tran 1n 1.10178m 0 2u uic
-let source_line = @n.xdut.xmacro.xcore.xdriver.xfoot.nsg13_lv_nmos[ids] + @n.xdut.xmacro.xcore.xdriver.xclamp.nsg13_lv_nmos[ids]
+let source_line = $source_line_sum
 * the kit pmos reports its channel current positive from source to drain
 let sequencer = @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
 let vssc = v(xdut.xmacro.xcore.vssc)

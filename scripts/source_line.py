@@ -10,9 +10,11 @@ core with one diffusion on the source line and the other on VSS carries the
 source-line current: the footer, its fingers and the clamp.
 
 The output is one line: with --save the drain-current vectors to save,
-separated by spaces, and without it their sum as an expression with no spaces,
-each term signed so that the sum flows from the source line into VSS whichever
-way the device was extracted. A deck reads it by backquote substitution:
+separated by spaces, and without it their sum as an expression with no spaces.
+The kit's lv MOS reports its channel current positive whichever diffusion the
+netlist names as drain, and the source line never sits below VSS, so every
+term counts from the source line into VSS. A deck reads it by backquote
+substitution:
 
     set source_line = `python3 $ROOT/scripts/source_line.py xdut.xcore run.sp cells.spice`
 """
@@ -99,7 +101,7 @@ def source_line_devices(text, path):
         internal = f"{path.lower()}.{SOURCE_LINE}"
         ends = {drain, source}
         if ends == {internal, GROUND}:
-            found.append((instance, 1 if drain == internal else -1))
+            found.append(instance)
     if not found:
         raise NetlistError("no NMOS of the core joins the source line to VSS")
     return found
@@ -110,11 +112,11 @@ def probe(instance):
 
 
 def save_line(found):
-    return " ".join(probe(instance) for instance, _ in found)
+    return " ".join(probe(instance) for instance in found)
 
 
 def sum_line(found):
-    return "".join(("+" if sign > 0 else "-") + probe(instance) for instance, sign in found).lstrip("+")
+    return "+".join(probe(instance) for instance in found)
 
 
 def main(argv=None):

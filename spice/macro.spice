@@ -28,58 +28,6 @@ xcolumn13 BL13 BLB13 PRE_N WEI SAE D13 Q13 VDD VSS column
 xcolumn14 BL14 BLB14 PRE_N WEI SAE D14 Q14 VDD VSS column
 xcolumn15 BL15 BLB15 PRE_N WEI SAE D15 Q15 VDD VSS column
 
-* wordline wires across 16 cells, about 40 um
-xwl0 WL0 VSS cparasitic c=6f
-xwl1 WL1 VSS cparasitic c=6f
-xwl2 WL2 VSS cparasitic c=6f
-xwl3 WL3 VSS cparasitic c=6f
-xwl4 WL4 VSS cparasitic c=6f
-xwl5 WL5 VSS cparasitic c=6f
-xwl6 WL6 VSS cparasitic c=6f
-xwl7 WL7 VSS cparasitic c=6f
-xwl8 WL8 VSS cparasitic c=6f
-xwl9 WL9 VSS cparasitic c=6f
-xwl10 WL10 VSS cparasitic c=6f
-xwl11 WL11 VSS cparasitic c=6f
-xwl12 WL12 VSS cparasitic c=6f
-xwl13 WL13 VSS cparasitic c=6f
-xwl14 WL14 VSS cparasitic c=6f
-xwl15 WL15 VSS cparasitic c=6f
-
-* bitline wires along 16 cells, about 30 um
-xbl0 BL0 VSS cparasitic c=8f
-xblb0 BLB0 VSS cparasitic c=8f
-xbl1 BL1 VSS cparasitic c=8f
-xblb1 BLB1 VSS cparasitic c=8f
-xbl2 BL2 VSS cparasitic c=8f
-xblb2 BLB2 VSS cparasitic c=8f
-xbl3 BL3 VSS cparasitic c=8f
-xblb3 BLB3 VSS cparasitic c=8f
-xbl4 BL4 VSS cparasitic c=8f
-xblb4 BLB4 VSS cparasitic c=8f
-xbl5 BL5 VSS cparasitic c=8f
-xblb5 BLB5 VSS cparasitic c=8f
-xbl6 BL6 VSS cparasitic c=8f
-xblb6 BLB6 VSS cparasitic c=8f
-xbl7 BL7 VSS cparasitic c=8f
-xblb7 BLB7 VSS cparasitic c=8f
-xbl8 BL8 VSS cparasitic c=8f
-xblb8 BLB8 VSS cparasitic c=8f
-xbl9 BL9 VSS cparasitic c=8f
-xblb9 BLB9 VSS cparasitic c=8f
-xbl10 BL10 VSS cparasitic c=8f
-xblb10 BLB10 VSS cparasitic c=8f
-xbl11 BL11 VSS cparasitic c=8f
-xblb11 BLB11 VSS cparasitic c=8f
-xbl12 BL12 VSS cparasitic c=8f
-xblb12 BLB12 VSS cparasitic c=8f
-xbl13 BL13 VSS cparasitic c=8f
-xblb13 BLB13 VSS cparasitic c=8f
-xbl14 BL14 VSS cparasitic c=8f
-xblb14 BLB14 VSS cparasitic c=8f
-xbl15 BL15 VSS cparasitic c=8f
-xblb15 BLB15 VSS cparasitic c=8f
-
 * control wires along the 16 columns
 xpre PRE_N VSS cparasitic c=10f
 xsae SAE VSS cparasitic c=10f

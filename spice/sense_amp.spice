@@ -1,42 +1,50 @@
 .subckt sense_amp BL BLB SAE PRE_N Q VDD VSS
-* tail
+* preamplifier
 * the PRE_N foot is on through the whole access and makes a two-device stack in sleep
-* a narrower tail gives the pair more gain, but at 0.6 um the latch sat near VDD/2 for a
-* whole SAE pulse at tt with a small input
-xtail TAIL SAE FOOT VSS sg13_lv_nmos w=1.0u l=0.13u
 xfoot FOOT PRE_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* weak tail, so the pair stays in saturation with a low overdrive while D1 and D2 integrate;
+* 0.5 um gave 10.6 mV sigma at ff_hot and 0.15 um cost 0.15 ns of sense time at ss_cold
+xtail TAIL SAE FOOT VSS sg13_lv_nmos w=0.3u l=0.13u
+* 0.2 um rather than 0.15 um, because the unscaled length mismatch of the kit weighs on a minimum channel
+xin1 D1 BL TAIL VSS sg13_lv_nmos w=6.0u l=0.2u
+xin2 D2 BLB TAIL VSS sg13_lv_nmos w=6.0u l=0.2u
+xrst1 D1 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xrst2 D2 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* input pair
-* wide and short for gain over the latch pair, which dominates the offset when small
-xin1 A1 BL TAIL VSS sg13_lv_nmos w=6.0u l=0.15u
-xin2 A2 BLB TAIL VSS sg13_lv_nmos w=6.0u l=0.15u
+* latch enable
+* stacked pull-down, since SAE_N sits high all through sleep
+xenp SAE_N SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xenn1 SAE_N SAE ENSTACK VSS sg13_lv_nmos w=0.45u l=0.13u
+xenn2 ENSTACK SAE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+* a narrower or longer head slows the latch until D1 and D2 have converged (1.0/0.3 um gave 22 mV at fs_hot)
+xhead LT SAE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 
 * latch
-* the input pair is in triode once TAIL falls, so a latch NMOS threshold step weighs about
-* 1.7 times an input step at ff_hot; a wider NMOS pair raises that weight as fast as it cuts sigma
-xln1 OUT1 OUT2 A1 VSS sg13_lv_nmos w=1.5u l=0.5u
-xln2 OUT2 OUT1 A2 VSS sg13_lv_nmos w=1.5u l=0.5u
-* 0.5/0.15 um weighed as much as the input pair; the longer channel cuts both sigma and weight
-xlp1 OUT1 OUT2 VDD VDD sg13_lv_pmos w=1.0u l=0.3u
-xlp2 OUT2 OUT1 VDD VDD sg13_lv_pmos w=1.0u l=0.3u
+* the PMOS pair turns on while D1 and D2 are still above the triode edge of the preamplifier,
+* so the latch is isolated from the input pair until the preamplifier has gained;
+* it weighs about 1.5 times an input step at the hot corners, hence its area
+xgp1 X1 D1 LT VDD sg13_lv_pmos w=4.0u l=0.25u
+xgp2 X2 D2 LT VDD sg13_lv_pmos w=4.0u l=0.25u
+xlp1 P1 P2 X1 VDD sg13_lv_pmos w=2.0u l=0.13u
+xlp2 P2 P1 X2 VDD sg13_lv_pmos w=2.0u l=0.13u
+xln1 P1 P2 VSS VSS sg13_lv_nmos w=1.0u l=0.3u
+xln2 P2 P1 VSS VSS sg13_lv_nmos w=1.0u l=0.3u
 
-* reset while SAE is low
-* kept narrow because their gates are at 0 in sleep and gate leakage grows with width
-xrst1 OUT1 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xrst2 OUT2 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xrst3 A1 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xrst4 A2 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* clear while SAE is low
+xclr1 P1 SAE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xclr2 P2 SAE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * output inverters
-* OUT1 and OUT2 must not drive the output stage directly, whose gate load follows the
-* state of Q and gave a read-to-read hysteresis of tens of millivolts
-xsetp SET OUT1 VDD VDD sg13_lv_pmos w=0.2u l=0.5u
-xsetn SET OUT1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrstp RST OUT2 VDD VDD sg13_lv_pmos w=0.2u l=0.5u
-xrstn RST OUT2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xsetbp SETB SET VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xsetbn1 SETB SET SETBSTACK VSS sg13_lv_nmos w=0.3u l=0.13u
-xsetbn2 SETBSTACK SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* P1 and P2 see equal loads and must not drive the output stage directly, whose gate load
+* follows the state of Q and gave a read-to-read hysteresis of tens of millivolts
+xsetbp SETB P1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xsetbn1 SETB P1 SETBSTACK VSS sg13_lv_nmos w=0.3u l=0.13u
+xsetbn2 SETBSTACK P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrstnp RSTN P2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xrstnn1 RSTN P2 RSTNSTACK VSS sg13_lv_nmos w=0.3u l=0.13u
+xrstnn2 RSTNSTACK P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrstp RST RSTN VDD VDD sg13_lv_pmos w=0.2u l=0.5u
+xrstn RST RSTN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * output driver
 * each side is a two-device stack that is fully off between reads, so either state of Q

@@ -16,18 +16,18 @@ def found(name):
 
 
 def test_schematic_footer_and_clamp():
-    assert found("source_line_schematic.spice") == [(f"{PATH}.xdriver.xfoot", 1), (f"{PATH}.xdriver.xclamp", 1)]
+    assert found("source_line_schematic.spice") == [f"{PATH}.xdriver.xfoot", f"{PATH}.xdriver.xclamp"]
 
 
-def test_extracted_fingers_keep_their_direction():
-    assert found("source_line_extracted.spice") == [(f"{PATH}.x1", -1), (f"{PATH}.x2", 1), (f"{PATH}.x3", 1)]
+def test_extracted_fingers_in_either_direction():
+    assert found("source_line_extracted.spice") == [f"{PATH}.x1", f"{PATH}.x2", f"{PATH}.x3"]
     expression = source_line.sum_line(found("source_line_extracted.spice"))
-    assert expression == (f"-@n.{PATH}.x1.nsg13_lv_nmos[ids]+@n.{PATH}.x2.nsg13_lv_nmos[ids]"
+    assert expression == (f"@n.{PATH}.x1.nsg13_lv_nmos[ids]+@n.{PATH}.x2.nsg13_lv_nmos[ids]"
                           f"+@n.{PATH}.x3.nsg13_lv_nmos[ids]")
 
 
 def test_cell_pull_downs_are_not_counted():
-    names = [instance for instance, _ in found("source_line_schematic.spice")]
+    names = found("source_line_schematic.spice")
     assert not any(".xr" in name for name in names)
 
 

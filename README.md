@@ -66,23 +66,26 @@ Further figures of the same run: sleep offset 243.0 mV at ff_hot and 294.9 mV at
 |---|---|
 | `make typ` | builds the sequencer and the stimulus, then runs the whole macro at tt with the sequencer in co-simulation: checkerboard written, writes tried in sleep, 5 ms of sleep, wake and read-back |
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
-| `make corners` | every row at its corners with its mismatch samples, then the function sequence at tt with 5 mismatch samples (the row function_mismatch of signoff/sweeps/function_mismatch.toml, too long for CI and not run yet) |
+| `make corners` | every row at its corners and samples, with the long mismatch runs: the function sequence at tt with 5 samples and the standby bench at ff_hot with 30 (signoff/sweeps/corners.toml), about 10 hours of CPU |
+| `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
+| `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 
 `make check` is the test command, and .ci/run calls it after installing what it needs.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang built in), Python 3 with pytest and NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project. `signoff` simulates every row of the specification at its corners and samples and prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang built in), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Python 3 with pytest and NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project. `signoff` simulates every row of the specification at its corners and samples and prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: bitcell, source_driver, core, row_decoder, column_driver, sense_amp, column, control, sleep_control, macro, budlow |
+| layout/ | the core's layout script, its plot and its make targets (layout/layout.mk) |
 | rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper and its build (rtl/seq.mk) |
 | benches/ | ngspice decks of the rows, and the harness that every macro bench shares |
-| scripts/ | the stimulus programs and the converter of the synthesised sequencer to a SPICE netlist |
+| scripts/ | the stimulus programs, the converter of the synthesised sequencer to a SPICE netlist and the finder of the source-line devices in a netlist |
 | measure/ | hold and read SNM, access time, standby current and the function read-back, in Python |
 | tests/ | tests of the measurements and of the sequencer; tests/cases holds their inputs |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table and doc/notes, one note for every design failure met on the way |
+| signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the sweeps run outside CI |
+| doc/ | the design review table, the records of runs outside CI, the layout plot, and doc/notes, one note for every design failure met on the way |

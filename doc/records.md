@@ -1,0 +1,41 @@
+# Records
+
+Runs that are too long for CI or that lie outside the locked corners. Each table names the command and the commit of the netlists it simulated. Failures stay in the tables.
+
+## Crossed corners
+
+The locked corners pair slow process with cold and low supply, and fast process with hot and high supply. The crossings below are allowed by the ranges of the specification and are defined in signoff/sweeps/crossed.toml. `make crossed` runs each block's shortest bench there once, with 2 mismatch samples where the bench has samples. The snm rows hold VDD at 1.08 V and 0.95 V whatever the corner gives.
+
+| Corner | Process | VDD | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | 0 C | typ |
+| ff_hot_low | ff | 1.08 V | 70 C | typ |
+| ss_hot | ss | 1.08 V | 70 C | typ |
+| ff_cold | ff | 1.32 V | 0 C | typ |
+| ff_hot_wcs | ff | 1.32 V | 70 C | wcs |
+| ss_cold_bcs | ss | 1.08 V | 0 C | bcs |
+
+Results of `signoff sim signoff/sweeps/crossed.toml seqwake` and `signoff sim signoff/sweeps/crossed.toml snm offset --samples 2`, on the schematic core, from the work tree of commit 1a20668 with the sequencer bench of this table.
+
+| Corner | seqwake cycles counted | release margin | hold SNM 1.08 V, worst of 2 | read SNM 1.08 V, worst of 2 | sleep offset, nominal | start spread |
+|---|---|---|---|---|---|---|
+| ss_cold_high | no figure: time step too small at 68.1 ns | no figure | 294.3 mV | 168.8 mV | 325.2 mV | 0 mV |
+| ff_hot_low | 2 | 8.84 ns | 252.0 mV | 74.8 mV | 231.6 mV | 0 mV |
+| ss_hot | 2 | 10.82 ns | 285.2 mV | 149.1 mV | 237.8 mV | 0 mV |
+| ff_cold | 2 | 5.20 ns | 274.2 mV | 102.4 mV | 247.5 mV | 0 mV |
+| ff_hot_wcs | 2 | 6.82 ns | 252.0 mV | 74.8 mV | 242.4 mV | 0 mV |
+| ss_cold_bcs | 2 | 8.73 ns | 294.3 mV | 168.8 mV | 293.9 mV | 0.0001 mV |
+
+The seqwake run at ss_cold_high stops with "Timestep too small" at node vdd_package, at 68.1 ns with the bench tolerance, at 22.3 ns with reltol 1e-3 and again at 68.1 ns with rshunt 1e12 (build/crossed/seqwake, seqwake_rel and seqwake_rshunt). The sequencer is still in reset and VDD_SEQ collapsed at that time, so no figure of the block is known there. The case is listed in signoff/pending.
+
+The sleep offset at ss_cold_high (325.2 mV nominal, 334 to 346 mV in the two samples) is the highest of all corners. It does not bear on the hold SNM row, which is taken at 1.08 V, where the cell keeps 0.92 V less the offset at 1.32 V against 0.71 V at the largest 1.08 V offset.
+
+The saoffset, split and wakeup benches have not been run at the crossed corners yet.
+
+## Largest sleep offset
+
+The hold SNM probes are held at 367 mV at every corner. The figure comes from two scratch copies of the snm deck at ss_cold and 1.08 V with every device nominal: 294.9 mV with the clamp as drawn and 366.6 mV with its threshold raised by 4.5 sigma (89 mV, from the kit's A_VT of 3.9 mV um on 0.30/0.13 um), applied as a series gate offset.
+
+## Mismatch runs
+
+`make corners` runs signoff/sweeps/corners.toml, every row of the lock with its samples and three more: the function sequence at tt with 5 samples (function_mismatch) and the standby bench at ff_hot with 30 samples (standby_mismatch, reduction_mismatch). None of the three has been run yet. At about 16 minutes of CPU for one standby run and 20 to 28 minutes for one function run, they take about 10 hours of CPU.
