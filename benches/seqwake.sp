@@ -15,7 +15,9 @@ xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 
 .control
 save v(clk) v(sleep) v(ready) v(vdd_m) v(xdut.vdd_seq) v(xdut.seq_rst_n) v(xdut.xmacro.slp_n)
-tran 0.1n 0.425u 0 10n uic
+* a 0.5 ns maximum step, because with 10 ns the run stopped with a time step too small just
+* after the supply ramp at the 1.32 V corners (fs_hot at 44.6 ns, ss, 1.32 V and 0 C at 68.1 ns)
+tran 0.1n 0.425u 0 0.5n uic
 meas tran supply find v(vdd_m) at=120n
 let half = 0.5 * supply
 let settled = 0.98 * supply

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reading the requirements and the
-architecture, with cases worked by hand. A second reading of the plan added the
-case A1. Each finding below holds for the plan as it was, and the design carries
-its fix. The last column gives the state of the covering run in the first cut
-(the runs are named in the results table of the README).
+architecture, with cases worked by hand (R1 to R10), and a second reading of the
+plan added A1. The first cut was then read as a design review: its netlists,
+benches, measurement code and the results of its CI run at every corner and
+sample (F1 to F13). Each finding holds for the design as it was, and the design
+carries its fix. The last column gives the state from one run, the clean-clone
+CI run of commit {CI_COMMIT} (build/signoff/budlow/spec/table.md), unless the
+row names another run.
 
 .. list-table::
    :header-rows: 1

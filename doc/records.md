@@ -15,7 +15,7 @@ The locked corners pair slow process with cold and low supply, and fast process 
 | ff_hot_wcs | ff | 1.32 V | 70 C | wcs |
 | ss_cold_bcs | ss | 1.08 V | 0 C | bcs |
 
-Results of `signoff sim signoff/sweeps/crossed.toml seqwake` and `signoff sim signoff/sweeps/crossed.toml snm offset --samples 2`, on the schematic core, from the work tree of commit 1a20668 with the sequencer bench of this table.
+Results of `signoff sim signoff/sweeps/crossed.toml seqwake` (build/crossed/seqwake) and `signoff sim signoff/sweeps/crossed.toml snm offset --samples 2` (build/crossed/snm), from the work tree of commit 1a20668 with the schematic core and the single-stage sense amplifier.
 
 | Corner | seqwake cycles counted | release margin | hold SNM 1.08 V, worst of 2 | read SNM 1.08 V, worst of 2 | sleep offset, nominal | start spread |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,18 @@ The seqwake run at ss_cold_high stops with "Timestep too small" at node vdd_pack
 
 The sleep offset at ss_cold_high (325.2 mV nominal, 334 to 346 mV in the two samples) is the highest of all corners. It does not bear on the hold SNM row, which is taken at 1.08 V, where the cell keeps 0.92 V less the offset at 1.32 V against 0.71 V at the largest 1.08 V offset.
 
-The saoffset, split and wakeup benches have not been run at the crossed corners yet.
+The sense amplifier with the macro's control and decoder, from `signoff sim signoff/sweeps/crossed.toml saoffset split --samples 2` on commit 54a9a85 (build/crossed/sa). The run was stopped early to free the cores for CI, after every saoffset sample and the nominal split run of every corner had finished.
+
+| Corner | saoffset, sample 1 | saoffset, sample 2 | bitline split at SAE, nominal |
+|---|---|---|---|
+| ss_cold_high | -0.31 mV | -9.69 mV | 601.2 mV |
+| ff_hot_low | -2.19 mV | -9.69 mV | 650.4 mV |
+| ss_hot | -0.31 mV | -9.69 mV | 609.6 mV |
+| ff_cold | -1.56 mV | -9.69 mV | 741.4 mV |
+| ff_hot_wcs | -2.19 mV | -9.06 mV | 760.6 mV |
+| ss_cold_bcs | -0.31 mV | -9.06 mV | 568.8 mV |
+
+Two samples tell that the amplifier resolves at every crossing, not its sigma. The wakeup bench has not been run at the crossed corners yet.
 
 ## Largest sleep offset
 
