@@ -7,7 +7,7 @@ plan added A1. The first cut was then read as a design review: its netlists,
 benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). Each finding holds for the design as it was, and the design
 carries its fix. The last column gives the state from one run, the clean-clone
-CI run of commit {CI_COMMIT} (build/signoff/budlow/spec/table.md), unless the
+CI run of commit 896a213 (build/signoff/budlow/spec/table.md), unless the
 row names another run.
 
 .. list-table::
@@ -26,26 +26,26 @@ row names another run.
        write of inverse data to the next row corrupts the open row.
      - serious
      - The access is a self-timed pulse inside the high phase of CLK (5 loaded
-       delay stages, about 6.5 ns from CLK to the precharge restart at
-       ss_cold). The precharge restarts before CLK falls, which sets the
+       delay stages). The precharge restarts before CLK falls, which sets the
        minimum CLK high time.
      - Macro bench at every corner: the checkerboard is written to consecutive
        rows with A, D and WE changing exactly at the falling edge, the peak of
        every unaddressed wordline is printed (wl_unaddressed_peak_mv), and all
        256 bits are read back.
-     - passes at tt, ss_cold, ff_hot and fs_hot in the CI run: 0 bit errors of
-       256, unaddressed wordlines peak at 11.6 to 19.1 mV. The sf_cold run
-       stops at 5.00173 ms with a time step too small (pending)
+     - passes at all five corners: 0 bit errors of 256, unaddressed wordlines
+       peak at 26.3 to 39.7 mV on the extracted core
    * - R2
      - A system that stops CLK when READY falls removes the edge that turns the
        footer off, and the array leaks with its source line grounded.
      - serious
-     - SLEEP_ACK rises on the falling edge that drops READY and sets an
-       always-on sleep latch, which turns the footer off.
-     - Macro bench stops CLK two cycles after that edge and prints VSSC when
-       SLEEP falls (vssc_at_wake_mv).
-     - passes: vssc_at_wake_mv 232.8 to 294.9 mV at tt, ss_cold, ff_hot and
-       fs_hot (CI run) and 293.0 mV at sf_cold (an earlier sim macro)
+     - SLEEP_ACK rises on the falling edge that drops READY and sets an always-
+       on sleep latch, which turns the footer off.
+     - Standby bench: CLK stops right after the falling edge of the cycle that
+       samples SLEEP, and the source line settles at the offset (offset_mv).
+       The macro bench stops CLK two cycles later, after the writes tried in
+       sleep.
+     - passes: offset_mv 242.4 mV at ff_hot with CLK stopped right after the
+       edge
    * - R3
      - With a pull-up at a quarter of the NMOS leakage the offset settles near
        0.22 V and the leakage reduction is 2.85 to 3.1 at ff_hot.
@@ -53,17 +53,16 @@ row names another run.
      - Pull-up 0.15/1.2 um, which leaks 1/67 of the cell's grounded NMOS
        leakage at ff_hot. Clamp 0.30/0.13 um.
      - Standby bench at ff_hot prints reduction and offset_mv. The 30-sample
-       mismatch run of the standby bench has not been run yet.
-     - reduction 11.65 and offset 243 mV (sim standby ff_hot)
+       mismatch run of the standby bench is in make corners.
+     - reduction 11.75 and offset 242.4 mV on the extracted core; the 30-sample
+       run has not been run (pending)
    * - R4
      - Probe cells on the core's own source line lift it during the sweep.
      - serious
-     - The probes sit on their own source node, which a bench follower holds
-       at the core's VSSC.
-     - snm bench prints VSSC at the start, trip point and end of the sweep. One
-       probe against 32 for the same cell was compared once (351.443 against
-       351.446 mV hold SNM, ss_cold, seed 1).
-     - passes
+     - The probes sit on their own source node.
+     - snm bench prints the core's VSSC at the start, trip point and end of the
+       sweep.
+     - passes: the three values differ by at most 0.0008 mV in all 300 snm runs
    * - R5
      - Seven powered kit flip-flops add 100 to 145 nA at ff_hot, which no run
        counts.
@@ -72,18 +71,16 @@ row names another run.
        always-on latch, isolation of its outputs and a reset on wake.
      - Standby bench on the macro with the synthesised sequencer prints
        i_sleep_na and the sequencer's share i_seq_na.
-     - i_seq_na 1.0 nA in a 104.5 nA standby current
+     - i_seq_na 1.0 nA in a 121.3 nA standby current
    * - R6
      - At the cold corners the source line needs milliseconds to settle, so a
        clocked sleep of microseconds never reaches the offset.
      - serious
      - The macro bench stops CLK and sleeps 5 ms at every corner, with a
        maximum step of 10 us.
-     - Macro bench prints vssc_at_wake_mv at every corner; ready_margin_ns has
-       no value where VSSC never passed 20 mV.
-     - passes: vssc_at_wake_mv within 0.02 mV of offset_mv at every corner
-       (CI run, and an earlier sim macro at sf_cold); the earlier low values
-       came from the zero-width edges of the stimulus
+     - Macro bench prints vssc_at_wake_mv at every corner, to be within 10 mV
+       of offset.offset_mv.
+     - passes: within 0.3 mV at all five corners
    * - R7
      - A clock running in sleep costs microamperes in a powered sequencer.
      - serious
@@ -91,17 +88,16 @@ row names another run.
        gate of the control block, and a falling SLEEP wakes the macro without
        the clock.
      - Standby bench prints i_sleep_clk_na with CLK at 20 MHz in sleep. The
-       macro bench wakes with CLK stopped until 200 ns after SLEEP falls.
-     - i_sleep_clk_na 104.6 nA against 104.5 nA with CLK stopped
+       macro bench keeps CLK stopped until 25 ns after SLEEP falls.
+     - i_sleep_clk_na 121.33 nA against 121.32 nA with CLK stopped
    * - R8
      - The benches at the plan's CPU limits miss the 30-minute CI target.
      - serious
      - One snm or saoffset sample at most 5 s, the macro bench at most 10
        minutes.
-     - CI prints its run time; signoff's logs give the time of each run.
-     - not met: snm about 11 s a sample, function bench about 38 minutes,
-       power 11, standby 16 and access 7 (wall time of sim runs with eight
-       simulations sharing eight cores)
+     - CI prints its run time.
+     - not met (pending): CI took its printed run time, one function run about
+       45 minutes of CPU with every core busy, an snm sample about 11 s
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -120,8 +116,117 @@ row names another run.
        sees it.
      - serious
      - The snm bench also sweeps the probes with wordline and bitlines at VDD
-       and VSSC at the 30 mV bound of the read bounce. The access device was
-       lengthened to 0.15/0.25 um for read stability. The project's own row
-       read_snm asks at least 50 mV for the worst of 30 samples at every corner.
-     - snm bench, read_snm_mv
+       and VSSC at the 30 mV bound of the read bounce. The access device is
+       0.15/0.25 um for read stability.
+     - The project's row read_snm, at least 50 mV for the worst of 30 samples
+       at every corner. The access bench prints the bounce of a whole-row read.
+     - passes: read SNM 74.8 mV at ff_hot, read bounce 17.1 mV at ss_cold
+   * - F1
+     - The sense amplifier offset sigma is 14.0 mV at ff_hot, close to the 15
+       mV limit, and the latch NMOS pair gives 72 % of the variance.
+     - serious
+     - A two-stage amplifier: a preamplifier with a weak tail feeds the latch
+       through a PMOS pair, so the latch is isolated from the input pair until
+       the preamplifier has gained. The variance shares before and after are in
+       the note on the offset variance.
+     - saoffset row at every corner with 30 samples, and the project's row
+       bitline_split, at least six times the 10 mV target at ss_cold and
+       sf_cold.
+     - passes: sigma 5.83 to 9.72 mV (fs_hot), split 463.4 mV at sf_cold
+   * - F2
+     - The hold SNM bench held its probes at its own corner's offset, not at
+       the largest.
+     - serious
+     - The probes are held at 367 mV at every corner, the offset at ss_cold and
+       1.08 V with the clamp 4.5 sigma high, a value written once in the deck.
+       The bench prints its own offset and fails when that is higher.
+     - snm row at every corner.
+     - passes: hold SNM 252.0 mV at ff_hot; the highest own offset of 300 runs
+       is 321.6 mV
+   * - F3
+     - ready_covers_wake could not fail for a sequencer fault, because CLK
+       stayed stopped 200 ns after SLEEP fell.
+     - serious
+     - The macro bench runs with WAKE = 0 and restarts CLK 25 ns after SLEEP
+       falls.
+     - Macro bench, ready_margin_ns at every corner.
+     - passes: 48 to 49 ns, about one period less the wake-up
+   * - F4
+     - The kit-cell sequencer was never woken from a collapsed VDD_SEQ.
+     - serious
+     - A bench on budlow with the synthesised sequencer, asleep from power-up
+       with VDD_SEQ at 0 V, woken with CLK at 20 MHz and WAKE = 2.
+     - The project's rows seq_wake_count and seq_release_margin at every
+       corner.
+     - passes: 2 cycles at all five corners, release margin 6.78 ns or more
+   * - F5
+     - The function run at sf_cold stopped with a time step too small where
+       READY rose.
+     - serious
+     - The macro decks run at reltol 1e-3 and wake with WAKE = 0. The cause of
+       the old stop was not isolated (note on the function run at sf_cold).
+     - function_corners, function_corners_coverage and ready_covers_wake at
+       every corner.
+     - passes at all five corners
+   * - F6
+     - The access measure took the first crossing of Q, and the far cell was
+       read only as a one.
+     - serious
+     - The measure takes the last crossing towards the level before the next
+       edge. The access program reads the far cell as a one and as a zero.
+     - Test case of a bouncing output, and the access bench.
+     - passes: the bouncing case gives 3.0 ns, access time 3.996 ns at ss_cold
+   * - F7
+     - Guards were computed and dropped in the wake-up and offset benches.
+     - moderate
+     - The wake-up bench quits when VSSC is not above 100 mV before the
+       release, and the offset bench when a start value or a count of held
+       cells is off.
+     - The benches themselves.
+     - no guard fired in the run
+   * - F8
+     - The review table claimed passes from runs it did not name.
+     - moderate
+     - Each state is restated from the one run named above this table.
+     - this table
+     - done
+   * - F9
+     - The standby windows were typed by hand in the configuration.
+     - moderate
+     - The bench copies the stimulus program's marks and the measurement takes
+       its windows by name, with a check that SLEEP and CLK hold inside each
+       window.
+     - A test that fails when a window leaves its state.
      - passes
+   * - F10
+     - Branches of the measurement code were untested and the SNM cases had no
+       generator.
+     - minor
+     - Tests of the zero threshold, a window with one sample, sweeps from VSSC
+       and unpaired probe columns, and a generator of the SNM cases.
+     - pytest
+     - passes: 128 tests
+   * - F11
+     - CI took about 60 minutes because the function runs started late and took
+       40 minutes each.
+     - serious
+     - The lock lists the function rows first. The function program has five
+       fewer cycles and the decks run at reltol 1e-3, which halves the Newton
+       iterations of a run.
+     - CI prints its run time.
+     - not met (pending): the function runs start first but take about 45
+       minutes of CPU each on the extracted core with every core busy
+   * - F12
+     - The leakage reduction owes much to the lengthened access device, which
+       leaks more with the source line grounded.
+     - minor
+     - No change to the cell. The datasheet gives the idle current awake beside
+       the reduction.
+     - datasheet
+     - not built yet (pending with the datasheet)
+   * - F13
+     - The wake-up time was quantized to 1 ns.
+     - minor
+     - One trig and targ measure gives the delay in full precision.
+     - wakeup bench
+     - passes: 2.5995 ns at ss_cold

@@ -15,20 +15,36 @@ The locked corners pair slow process with cold and low supply, and fast process 
 | ff_hot_wcs | ff | 1.32 V | 70 C | wcs |
 | ss_cold_bcs | ss | 1.08 V | 0 C | bcs |
 
-Results of `signoff sim signoff/sweeps/crossed.toml seqwake` (build/crossed/seqwake) and `signoff sim signoff/sweeps/crossed.toml snm offset --samples 2` (build/crossed/snm), from the work tree of commit 1a20668 with the schematic core and the single-stage sense amplifier.
+The sequencer wake bench, from `signoff sim signoff/sweeps/crossed.toml seqwake` on commit 896a213 (build/crossed/seqwake2, drawn core, 0.5 ns maximum step). The locked corners are listed too.
 
-| Corner | seqwake cycles counted | release margin | hold SNM 1.08 V, worst of 2 | read SNM 1.08 V, worst of 2 | sleep offset, nominal | start spread |
-|---|---|---|---|---|---|---|
-| ss_cold_high | no figure: time step too small at 68.1 ns | no figure | 294.3 mV | 168.8 mV | 325.2 mV | 0 mV |
-| ff_hot_low | 2 | 8.84 ns | 252.0 mV | 74.8 mV | 231.6 mV | 0 mV |
-| ss_hot | 2 | 10.82 ns | 285.2 mV | 149.1 mV | 237.8 mV | 0 mV |
-| ff_cold | 2 | 5.20 ns | 274.2 mV | 102.4 mV | 247.5 mV | 0 mV |
-| ff_hot_wcs | 2 | 6.82 ns | 252.0 mV | 74.8 mV | 242.4 mV | 0 mV |
-| ss_cold_bcs | 2 | 8.73 ns | 294.3 mV | 168.8 mV | 293.9 mV | 0.0001 mV |
+| Corner | cycles counted, WAKE = 2 | release margin |
+|---|---|---|
+| tt | 2 | 6.78 ns |
+| ss_cold | 2 | 8.09 ns |
+| ff_hot | 2 | 7.32 ns |
+| sf_cold | 2 | 6.85 ns |
+| fs_hot | 2 | 7.40 ns |
+| ss_cold_high | 2 | 5.54 ns |
+| ff_hot_low | 2 | 8.83 ns |
+| ss_hot | 2 | 10.89 ns |
+| ff_cold | 2 | 5.20 ns |
+| ff_hot_wcs | 2 | 6.83 ns |
+| ss_cold_bcs | 2 | 8.76 ns |
 
-The seqwake run at ss_cold_high stops with "Timestep too small" at node vdd_package, at 68.1 ns with the bench tolerance, at 22.3 ns with reltol 1e-3 and again at 68.1 ns with rshunt 1e12 (build/crossed/seqwake, seqwake_rel and seqwake_rshunt). The sequencer is still in reset and VDD_SEQ collapsed at that time, so no figure of the block is known there. The case is listed in signoff/pending.
+With the 10 ns maximum step of its first version, the bench stopped with a time step too small at ss_cold_high (68.1 ns, build/crossed/seqwake), and later at fs_hot in CI. The note on the sequencer wake bench's time step gives the attempts.
 
-The sleep offset at ss_cold_high (325.2 mV nominal, 334 to 346 mV in the two samples) is the highest of all corners. It does not bear on the hold SNM row, which is taken at 1.08 V, where the cell keeps 0.92 V less the offset at 1.32 V against 0.71 V at the largest 1.08 V offset.
+The cell and the source line, from `signoff sim signoff/sweeps/crossed.toml snm offset --samples 2` (build/crossed/snm), from the work tree of commit 1a20668 with the schematic core and the single-stage sense amplifier.
+
+| Corner | hold SNM 1.08 V, worst of 2 | read SNM 1.08 V, worst of 2 | sleep offset, nominal | start spread |
+|---|---|---|---|---|
+| ss_cold_high | 294.3 mV | 168.8 mV | 325.2 mV | 0 mV |
+| ff_hot_low | 252.0 mV | 74.8 mV | 231.6 mV | 0 mV |
+| ss_hot | 285.2 mV | 149.1 mV | 237.8 mV | 0 mV |
+| ff_cold | 274.2 mV | 102.4 mV | 247.5 mV | 0 mV |
+| ff_hot_wcs | 252.0 mV | 74.8 mV | 242.4 mV | 0 mV |
+| ss_cold_bcs | 294.3 mV | 168.8 mV | 293.9 mV | 0.0001 mV |
+
+The sleep offset at ss_cold_high (325.2 mV nominal, 334 to 346 mV in the two samples) is the highest of all corners. It does not bear on the hold SNM row, which is taken at 1.08 V. At 1.32 V the cell keeps about 1.0 V across it, more than the 0.71 V it keeps at 1.08 V and the largest offset of 367 mV.
 
 The sense amplifier with the macro's control and decoder, from `signoff sim signoff/sweeps/crossed.toml saoffset split --samples 2` on commit 54a9a85 (build/crossed/sa). The run was stopped early to free the cores for CI, after every saoffset sample and the nominal split run of every corner had finished.
 
