@@ -61,7 +61,7 @@ The core (256 cells, footer and clamp) is drawn and passes the kit's DRC and LVS
 | hold SNM at 0.95 V, stretch | at least 100 mV | 198.9 mV | sf_cold | stretch, met |
 | model agreement, sequencer bench, reset test, flow | | not built | | pending |
 
-Further figures of the same run: sleep offset 242.4 mV at ff_hot and 293.8 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.3 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.3 nA, unaddressed wordlines at most 39.7 mV (ff_hot), and a VSSC bounce of 17.1 mV in a whole-row read at ss_cold. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin is computed from two measured times that ngspice prints to about 1 ns at 5 ms, so it is good to about 1 ns. The CI run took its time as printed at the end of .ci/run, above the 30-minute aim of the specification (pending). Runs outside CI, the crossed corners among them, are in doc/records.md.
+Further figures of the same run: sleep offset 242.4 mV at ff_hot and 293.8 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.3 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.3 nA, unaddressed wordlines at most 39.7 mV (ff_hot), and a VSSC bounce of 17.1 mV in a whole-row read at ss_cold. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin is computed from two measured times that ngspice prints to about 1 ns at 5 ms, so it is good to about 1 ns. The CI run took 3567 s, above the 30-minute aim of the specification (pending). Runs outside CI, the crossed corners among them, are in doc/records.md.
 
 ## Use
 
