@@ -20,7 +20,7 @@ import os
 import sys
 
 from measure.access import crossings
-from measure.standby import MeasureError, read_wrdata, record_path, vector
+from measure.standby import MeasureError, read_operations, read_wrdata, record_path, vector
 
 BITS = 16
 ROWS = 16
@@ -29,27 +29,7 @@ LOW = 0.3
 
 
 def read_ops(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    ops = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            text = line.split("#", 1)[0].strip()
-            if not text:
-                continue
-            fields = text.split()
-            if len(fields) != 4:
-                raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected 4")
-            kind = fields[0]
-            try:
-                time = float(fields[1]) * 1e-9
-                address = int(fields[2])
-                data = int(fields[3], 16)
-            except ValueError:
-                raise MeasureError(f"{path}: line {number} is not KIND TIME_NS ADDRESS DATA_HEX") from None
-            if not 0 <= address < ROWS or not 0 <= data < 1 << BITS:
-                raise MeasureError(f"{path}: line {number} has an address or data out of range")
-            ops.append((kind, time, address, data))
+    ops = read_operations(path, ROWS, BITS)
     if not any(kind == "read" for kind, *_ in ops):
         raise MeasureError(f"{path}: no read to check")
     return ops

@@ -142,11 +142,11 @@ def settled_mean(time, values, name="current", window=WINDOW, tolerance=TOLERANC
     return last
 
 
-def read_marks(path):
-    """[(kind, seconds)] of an operations file, in its order."""
+def read_operations(path, rows=16, bits=16):
+    """[(kind, seconds, address, data)] of an operations file of scripts/stimulus.py, in its order."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    marks = []
+    operations = []
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split("#", 1)[0].split()
@@ -157,18 +157,25 @@ def read_marks(path):
             kind, nanoseconds, address, data = fields
             try:
                 seconds = float(nanoseconds) * 1e-9
-                int(address)
-                int(data, 16)
+                address = int(address)
+                data = int(data, 16)
             except ValueError:
                 raise MeasureError(f"{path}: line {number} is not KIND TIME_NS ADDRESS DATA: '{line.strip()}'") from None
             if not math.isfinite(seconds):
                 raise MeasureError(f"{path}: line {number} holds a non-finite time")
-            if marks and seconds < marks[-1][1]:
+            if not 0 <= address < rows or not 0 <= data < 1 << bits:
+                raise MeasureError(f"{path}: line {number} has an address or data out of range")
+            if operations and seconds < operations[-1][1]:
                 raise MeasureError(f"{path}: line {number} goes back in time")
-            marks.append((kind, seconds))
-    if not marks:
+            operations.append((kind, seconds, address, data))
+    if not operations:
         raise MeasureError(f"{path}: holds no mark")
-    return marks
+    return operations
+
+
+def read_marks(path):
+    """[(kind, seconds)] of an operations file, in its order."""
+    return [(kind, seconds) for kind, seconds, _, _ in read_operations(path)]
 
 
 def mark_window(marks, mark, path="marks"):

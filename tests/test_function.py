@@ -149,4 +149,10 @@ def test_truncated_record(tmp_path):
 def test_read_without_clock_edge_fails(tmp_path):
     data = record(tmp_path, [(80e-9, 0x00FF), (130e-9, 0xFF00)], ADDRESSED)
     with pytest.raises(MeasureError, match="no CLK edge"):
+        function.evaluate(str(data), str(ops(tmp_path, BASE_OPS[:2] + ["read 100.000 3 00ff"] + BASE_OPS[2:])))
+
+
+def test_operations_out_of_order_fail(tmp_path):
+    data = record(tmp_path, [(80e-9, 0x00FF), (130e-9, 0xFF00)], ADDRESSED)
+    with pytest.raises(MeasureError, match="line 5 goes back in time"):
         function.evaluate(str(data), str(ops(tmp_path, BASE_OPS + ["read 100.000 3 00ff"])))
