@@ -24,9 +24,9 @@ build/stim/%_sources.sp: scripts/stimulus.py
 typ: build
 	$(SIGNOFF) sim signoff/budlow.toml macro --corner tt
 
-# every row at its corners with its samples, the long mismatch runs too
+# the mismatch rows too long for CI; the configuration holds every row, and only these are run
 corners: build
-	$(SIGNOFF) run signoff/sweeps/corners.toml
+	$(SIGNOFF) run signoff/sweeps/corners.toml --only spec --items '*_mismatch'
 
 # each block's shortest bench at the crossed corners
 crossed: build

@@ -1,15 +1,11 @@
-* supply through the package, and the bench's own supply for its buffers
-* the ramp has a corner every 10 ns, which keeps the time step short while every device is
-* near threshold; over one 50 ns segment the step grew to 6 ns, and at reltol 3e-4 ss_cold
-* then stopped at 18 ns with a time step too small
-vsupply VDD_SOURCE 0 pwl(0 0 10n {vdd*0.2} 20n {vdd*0.4} 30n {vdd*0.6} 40n {vdd*0.8} 50n {vdd})
+* supply through the package, and the bench's own supply for its buffers, whose ramp
+* comes from ramp.inc or ramp_fine.inc
 rsupply VDD_SOURCE VDD_PACKAGE 0.5
 lsupply VDD_PACKAGE VDD_M 0.5n
 rpackage VDD_PACKAGE VDD_M 10
 * decoupling, its series resistance damps the package inductance critically
 csupply VDD_M VDD_DAMP 200p
 rdamp VDD_DAMP 0 3
-vbench VDD_BENCH 0 pwl(0 0 10n {vdd*0.2} 20n {vdd*0.4} 30n {vdd*0.6} 40n {vdd*0.8} 50n {vdd})
 
 * stimulus sources into every pin through about 1 kOhm of kit rppd
 * a resistor, not a kit buffer, so each input edge costs the simulator one step sequence, not three

@@ -2,6 +2,7 @@ budlow function: checkerboard, sleep, wake, read back
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/macro.spice
+.include $ROOT/benches/ramp_fine.inc
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/seq_cosim.inc
 .include $ROOT/build/stim/function_sources.sp
@@ -23,13 +24,14 @@ let half = 0.5 * supply
 meas tran vssc_wake find v(xdut.xcore.vssc) when v(sleep)=$&half fall=last
 meas tran released when v(sleep)=$&half fall=last
 * first fall below 20 mV after the release; later reads bounce the source line past 20 mV again.
-* the search starts 100 ns early, as $& prints only six digits, which round 5 ms to 5 ns
+* the search starts 100 ns early, as $& prints only six digits, which round 5 ms to 5 ns.
+* each time is one trig and targ measure, since two times near 5 ms printed apart lose the nanoseconds
 let search = released - 100e-9
-meas tran grounded when v(xdut.xcore.vssc)=0.02 fall=1 td=$&search
-meas tran ready when v(ready)=$&half rise=last
+meas tran ready_margin trig v(xdut.xcore.vssc) val=0.02 fall=1 td=$&search targ v(ready) val=$&half rise=last
+meas tran wake trig v(sleep) val=$&half fall=last targ v(xdut.xcore.vssc) val=0.02 fall=1 td=$&search
 let vssc_at_wake_mv = vssc_wake * 1000
-let ready_margin_ns = (ready - grounded) * 1e9
-let wake_ns = (grounded - released) * 1e9
+let ready_margin_ns = ready_margin * 1e9
+let wake_ns = wake * 1e9
 echo "vssc_at_wake_mv = $&vssc_at_wake_mv"
 echo "ready_margin_ns = $&ready_margin_ns"
 echo "wake_ns = $&wake_ns"

@@ -7,6 +7,7 @@ WIDTH, HEIGHT = 3.90, 2.34
 ROWS = COLUMNS = 16
 ARRAY_WIDTH, ARRAY_HEIGHT = COLUMNS * WIDTH, ROWS * HEIGHT
 VDD_Y = 1.94
+VDD_X = ARRAY_WIDTH + 0.8
 
 LAYERS = {
     "active": (1, 0), "poly": (5, 0), "contact": (6, 0), "metal1": (8, 0), "metal2": (10, 0),
@@ -162,10 +163,14 @@ rect(taps, "metal1", -1.3, -1.33, ARRAY_WIDTH + 0.5, -1.13)
 via1(taps, -1.1, -1.23)
 via2(taps, -1.1, -1.23)
 
-# gate buffer, footer and clamp below the bottom ties
+# source driver below the bottom ties, clamp at the left end and gate buffer at the right end
 driver = layout.create_cell("source_driver")
-buffer_x, nmos_y, pmos_y = 50.0, -3.6, -2.4
-footer_x, footer_y = buffer_x + 5.0, -3.80
+finger_width = 14.0 / COLUMNS
+# the footer gates stay 0.39 um below the tie row's pSD, clear of the 0.30 um of pSD.j
+footer_top, footer_gate_y, drain_y = -1.805, -2.92, -2.24
+footer_bottom = footer_top - finger_width
+buffer_x, nmos_y, pmos_y = ARRAY_WIDTH + 1.2, -3.47, -2.27
+gate_via_x, ground_x = ARRAY_WIDTH + 0.8, ARRAY_WIDTH + 0.1
 
 stack, (slp_a, slp_b) = mos(driver, buffer_x, nmos_y, 0.15, 0.13, gates=2, contacts=[True, False, True])
 drive_n, (gate_n_b,) = mos(driver, buffer_x + 1.60, nmos_y, 0.15, 0.13)
@@ -201,40 +206,45 @@ for x, y in ((drive_p[1], pmos_y), (drive_n[0], nmos_y), (buffer_x + 0.44, nmos_
     via1(driver, x, y, tall=True)
 rect(driver, "metal2", drive_p[1] - 0.1, nmos_y + 0.45, drive_p[1] + 0.1, pmos_y)
 rect(driver, "metal2", drive_n[0] - 0.1, nmos_y, drive_n[0] + 0.1, nmos_y + 0.65)
-rect(driver, "metal2", drive_n[0] - 0.1, nmos_y + 0.45, footer_x - 0.5, nmos_y + 0.65)
-rect(driver, "metal2", buffer_x + 0.34, -5.3, buffer_x + 0.54, nmos_y - 0.505)
+rect(driver, "metal2", gate_via_x, nmos_y + 0.45, drive_p[1] + 0.1, nmos_y + 0.65)
+rect(driver, "metal2", buffer_x + 0.34, nmos_y - 1.7, buffer_x + 0.54, nmos_y - 0.505)
 
-# footer fingers
-footer, fingers = mos(driver, footer_x, footer_y + 1.0, 2.0, 0.13, gates=7)
-for index, x in enumerate(footer):
-    if index % 2:
-        rect(driver, "metal1", x - 0.08, -4.55, x + 0.08, footer_y + 1.98)
-    else:
-        rect(driver, "metal1", x - 0.08, footer_y + 0.02, x + 0.08, -1.13)
-rect(driver, "poly", footer_x - 0.75, footer_y - 0.38, fingers[-1] + 0.13, footer_y - 0.18)
-square(driver, "poly", footer_x - 0.6, footer_y - 0.28, 0.15)
-contact(driver, footer_x - 0.6, footer_y - 0.28)
-via1(driver, footer_x - 0.6, footer_y - 0.28, tall=True)
-rect(driver, "metal2", footer_x - 0.7, footer_y - 0.28, footer_x - 0.5, nmos_y + 0.65)
+# footer fingers, one under each column with its drain on the column strap
+for column in range(COLUMNS):
+    x = column * WIDTH + WIDTH / 2
+    rect(driver, "active", x - 0.15, footer_bottom, x + 0.66, footer_top)
+    for y in (drain_y - 0.17, drain_y + 0.17):
+        contact(driver, x, y)
+        contact(driver, x + 0.51, y)
+    rect(driver, "poly", x + 0.19, footer_gate_y, x + 0.32, footer_top + 0.18)
+    square(driver, "poly", x + 0.255, footer_gate_y, 0.15)
+    contact(driver, x + 0.255, footer_gate_y)
+    rect(driver, "metal1", x - 0.145, footer_bottom + 0.14, x + 0.145, footer_top - 0.135)
+    via1(driver, x, drain_y)
+    via2(driver, x, drain_y)
+    rect(driver, "metal1", x + 0.43, footer_bottom + 0.14, x + 0.59, -1.13)
 
-# diode clamp
-clamp_x = footer[-1] + 1.0
-clamp, (clamp_gate,) = mos(driver, clamp_x, footer_y + 1.0, 0.30, 0.13)
-rect(driver, "poly", clamp_gate, footer_y - 0.28, clamp_gate + 0.13, footer_y + 1.0)
-square(driver, "poly", clamp_gate + 0.065, footer_y - 0.28, 0.15)
-contact(driver, clamp_gate + 0.065, footer_y - 0.28)
-rect(driver, "metal1", clamp[0] - 0.08, -4.55, clamp_gate + 0.195, footer_y - 0.15)
-rect(driver, "metal1", clamp[0] - 0.08, footer_y - 0.15, clamp[0] + 0.08, footer_y + 1.13)
-rect(driver, "metal1", clamp[1] - 0.08, footer_y + 0.87, clamp[1] + 0.08, -1.13)
-rect(driver, "metal1", footer[1] - 0.08, -4.55, ARRAY_WIDTH + 1.8, -4.35)
+# footer gate line to the buffer
+rect(driver, "metal1", WIDTH / 2 + 0.125, footer_gate_y - 0.10, gate_via_x + 0.145, footer_gate_y + 0.10)
+via1(driver, gate_via_x, footer_gate_y)
 
-# ground and supply jumpers to the ties
-via1(driver, buffer_x - 0.8, nmos_y - 1.05)
-via1(driver, buffer_x - 0.8, -1.23)
-rect(driver, "metal2", buffer_x - 0.9, nmos_y - 1.05, buffer_x - 0.7, -1.23)
-via1(driver, buffer_x + 3.0, pmos_y + 0.55)
-via1(driver, buffer_x + 3.0, -0.45)
-rect(driver, "metal2", buffer_x + 2.9, pmos_y + 0.55, buffer_x + 3.1, -0.45)
+# diode clamp, drain and gate on the first finger's drain
+clamp, (clamp_gate,) = mos(driver, 0.93, drain_y, 0.30, 0.13)
+rect(driver, "poly", clamp_gate, footer_gate_y, clamp_gate + 0.13, drain_y)
+square(driver, "poly", clamp_gate + 0.065, footer_gate_y, 0.15)
+contact(driver, clamp_gate + 0.065, footer_gate_y)
+rect(driver, "metal1", clamp[0] - 0.08, drain_y - 0.13, clamp[0] + 0.08, -1.13)
+rect(driver, "metal1", clamp_gate - 0.065, footer_gate_y - 0.08, clamp[1] + 0.08, footer_gate_y + 0.08)
+rect(driver, "metal1", clamp[1] - 0.08, footer_gate_y - 0.08, clamp[1] + 0.08, drain_y + 0.13)
+rect(driver, "metal1", clamp[1], drain_y - 0.10, WIDTH / 2, drain_y + 0.10)
+
+# ground and supply jumpers of the buffer
+via1(driver, ground_x, -1.23)
+via1(driver, ground_x, nmos_y - 1.05)
+rect(driver, "metal2", ground_x - 0.1, nmos_y - 1.05, ground_x + 0.1, -1.23)
+rect(driver, "metal1", ground_x, nmos_y - 1.15, buffer_x - 0.95, nmos_y - 0.95)
+via1(driver, VDD_X, pmos_y + 0.55)
+rect(driver, "metal1", VDD_X, pmos_y + 0.445, input_p[0] + 0.08, pmos_y + 0.655)
 
 # array mirrored in both axes, ties above and below
 core = layout.create_cell("core")
@@ -246,22 +256,25 @@ core.insert(db.DCellInstArray(taps.cell_index(), db.DTrans()))
 core.insert(db.DCellInstArray(taps.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, ARRAY_HEIGHT))))
 core.insert(db.DCellInstArray(driver.cell_index(), db.DTrans()))
 
-# supply and source-line straps on the right edge, ground strap on the left
-vdd_x, vssc_x = ARRAY_WIDTH + 0.8, ARRAY_WIDTH + 1.6
+# supply strap on the right edge down to the gate buffer, ground strap on the left
 for row in range(ROWS):
     y = (row + 1) * HEIGHT - VDD_Y if row % 2 else row * HEIGHT + VDD_Y
-    rect(core, "metal1", ARRAY_WIDTH, y - 0.10, vdd_x + 0.15, y + 0.10)
-    via1(core, vdd_x, y)
+    rect(core, "metal1", ARRAY_WIDTH, y - 0.10, VDD_X + 0.15, y + 0.10)
+    via1(core, VDD_X, y)
 for y in (-0.45, ARRAY_HEIGHT + 0.45):
-    via1(core, vdd_x, y)
-rect(core, "metal2", vdd_x - 0.2, -0.6, vdd_x + 0.2, ARRAY_HEIGHT + 0.6)
+    via1(core, VDD_X, y)
+rect(core, "metal2", VDD_X - 0.2, pmos_y + 0.35, VDD_X + 0.2, ARRAY_HEIGHT + 0.6)
+rect(core, "metal3", -1.3, -1.38, -0.9, ARRAY_HEIGHT + 1.38)
+
+# source-line straps, one down the middle of each column to its footer finger
+for column in range(COLUMNS):
+    x = column * WIDTH + WIDTH / 2
+    rect(core, "metal3", x - 0.1, drain_y, x + 0.1, ARRAY_HEIGHT - HEIGHT)
 for pair in range(ROWS // 2):
     y = (2 * pair + 1) * HEIGHT
-    rect(core, "metal1", ARRAY_WIDTH, y - 0.10, vssc_x + 0.15, y + 0.10)
-    via1(core, vssc_x, y)
-via1(core, vssc_x, -4.45)
-rect(core, "metal2", vssc_x - 0.2, -4.6, vssc_x + 0.2, ARRAY_HEIGHT - HEIGHT + 0.15)
-rect(core, "metal3", -1.3, -1.38, -0.9, ARRAY_HEIGHT + 1.38)
+    for column in range(COLUMNS):
+        via1(core, column * WIDTH + WIDTH / 2, y)
+        via2(core, column * WIDTH + WIDTH / 2, y)
 
 # pins
 for row in range(ROWS):
@@ -273,10 +286,10 @@ for column in range(COLUMNS):
     for name, x in ((f"BL{column}", bit), (f"BLB{column}", bit_bar)):
         rect(core, "metal3", x - 0.1, ARRAY_HEIGHT, x + 0.1, ARRAY_HEIGHT + 1.2)
         pin(core, "metal3", name, x - 0.1, ARRAY_HEIGHT + 0.8, x + 0.1, ARRAY_HEIGHT + 1.2)
-pin(core, "metal2", "SLP_N", buffer_x + 0.34, -5.3, buffer_x + 0.54, -5.0)
-pin(core, "metal2", "VDD", vdd_x - 0.2, ARRAY_HEIGHT + 0.2, vdd_x + 0.2, ARRAY_HEIGHT + 0.6)
+pin(core, "metal2", "SLP_N", buffer_x + 0.34, nmos_y - 1.7, buffer_x + 0.54, nmos_y - 1.4)
+pin(core, "metal2", "VDD", VDD_X - 0.2, ARRAY_HEIGHT + 0.2, VDD_X + 0.2, ARRAY_HEIGHT + 0.6)
 pin(core, "metal3", "VSS", -1.3, ARRAY_HEIGHT + 0.9, -0.9, ARRAY_HEIGHT + 1.38)
-label(core, "metal2", "VSSC", vssc_x, HEIGHT)
+label(core, "metal3", "VSSC", WIDTH / 2, HEIGHT)
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 os.makedirs(os.path.dirname(output), exist_ok=True)
