@@ -33,18 +33,18 @@ The sequencer wake bench, from `signoff sim signoff/sweeps/crossed.toml seqwake`
 
 With the 10 ns maximum step of its first version, the bench stopped with a time step too small at ss_cold_high (68.1 ns, build/crossed/seqwake), and later at fs_hot in CI. The note on the sequencer wake bench's time step gives the attempts.
 
-The cell and the source line, from `signoff sim signoff/sweeps/crossed.toml snm offset --samples 2` (build/crossed/snm), from the work tree of commit 1a20668 with the schematic core and the single-stage sense amplifier.
+The cell, the source line and the wake-up, from `signoff sim signoff/sweeps/crossed.toml wakeup snm offset --samples 2` (build/crossed/drawn), on the drawn core with footer fingers along the edge (commit aee8a8f). The snm figures are the worse of the two samples. The sleep offset is the offset bench's, nominal. The wake-up time is the worst of the nominal run and the two samples, with the source line's level before the release beside it.
 
-| Corner | hold SNM 1.08 V, worst of 2 | read SNM 1.08 V, worst of 2 | sleep offset, nominal | start spread |
-|---|---|---|---|---|
-| ss_cold_high | 294.3 mV | 168.8 mV | 325.2 mV | 0 mV |
-| ff_hot_low | 252.0 mV | 74.8 mV | 231.6 mV | 0 mV |
-| ss_hot | 285.2 mV | 149.1 mV | 237.8 mV | 0 mV |
-| ff_cold | 274.2 mV | 102.4 mV | 247.5 mV | 0 mV |
-| ff_hot_wcs | 252.0 mV | 74.8 mV | 242.4 mV | 0 mV |
-| ss_cold_bcs | 294.3 mV | 168.8 mV | 293.9 mV | 0.0001 mV |
+| Corner | hold SNM 1.08 V | read SNM 1.08 V | hold SNM 0.95 V | read SNM 0.95 V | sleep offset | wake-up time | VSSC before the release |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 294.5 mV | 170.1 mV | 231.2 mV | 142.1 mV | 325.2 mV | 1.80 ns | 315.0 to 335.3 mV |
+| ff_hot_low | 253.1 mV | 75.6 mV | 207.9 mV | 63.3 mV | 232.5 mV | 2.02 ns | 224.7 to 244.0 mV |
+| ss_hot | 285.3 mV | 149.8 mV | 225.1 mV | 123.6 mV | 239.1 mV | 2.93 ns | 229.8 to 249.6 mV |
+| ff_cold | 275.6 mV | 103.8 mV | 223.8 mV | 88.2 mV | 247.6 mV | 1.35 ns | 238.1 to 257.8 mV |
+| ff_hot_wcs | 253.1 mV | 75.6 mV | 207.9 mV | 63.3 mV | 243.1 mV | 1.49 ns | 235.0 to 254.5 mV |
+| ss_cold_bcs | 294.5 mV | 170.1 mV | 231.2 mV | 142.1 mV | 293.9 mV | 2.81 ns | 284.0 to 303.6 mV |
 
-The sleep offset at ss_cold_high (325.2 mV nominal, 334 to 346 mV in the two samples) is the highest of all corners. It does not bear on the hold SNM row, which is taken at 1.08 V. At 1.32 V the cell keeps about 1.0 V across it, more than the 0.71 V it keeps at 1.08 V and the largest offset of 367 mV.
+Every run passed. The snm deck holds VDD at 1.08 V or 0.95 V, so corners that differ only in supply or in the passives give the same SNM. The highest own offset of the snm runs was 275.3 mV, below the 367 mV at which the probes are held. The wake-up time stays far inside its 20 ns limit at every crossing, and the longest, 2.93 ns at ss_hot, pairs the slow footer at 1.08 V with the lower mobility at 70 C. An earlier run of the snm and offset benches on the schematic core (commit 1a20668) gave figures within 2 mV of these.
 
 The sense amplifier with the macro's control and decoder, from `signoff sim signoff/sweeps/crossed.toml saoffset split --samples 2` on commit 54a9a85 (build/crossed/sa). The run was stopped early to free the cores for CI, after every saoffset sample and the nominal split run of every corner had finished.
 
@@ -57,7 +57,7 @@ The sense amplifier with the macro's control and decoder, from `signoff sim sign
 | ff_hot_wcs | -2.19 mV | -9.06 mV | 760.6 mV |
 | ss_cold_bcs | -0.31 mV | -9.06 mV | 568.8 mV |
 
-Two samples tell that the amplifier resolves at every crossing, not its sigma. The wakeup bench has not been run at the crossed corners yet.
+Two samples tell that the amplifier resolves at every crossing, not its sigma.
 
 ## Largest sleep offset
 
