@@ -69,7 +69,7 @@ Further figures of the same run: sleep offset 242.4 mV at ff_hot and 293.8 mV at
 |---|---|
 | `make typ` | builds the sequencer and the stimulus, then runs the whole macro at tt with the sequencer in co-simulation: checkerboard written, writes tried in sleep, 5 ms of sleep, wake and read-back |
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
-| `make corners` | every row at its corners and samples, with the long mismatch runs: the function sequence at tt with 5 samples and the standby bench at ff_hot with 30 (signoff/sweeps/corners.toml), about 10 hours of CPU |
+| `make corners` | the mismatch rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples and the standby bench at ff_hot with 30, about 9 hours of CPU on a loaded machine, recorded in doc/records.md |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 

@@ -33,7 +33,7 @@ The sequencer wake bench, from `signoff sim signoff/sweeps/crossed.toml seqwake`
 
 With the 10 ns maximum step of its first version, the bench stopped with a time step too small at ss_cold_high (68.1 ns, build/crossed/seqwake), and later at fs_hot in CI. The note on the sequencer wake bench's time step gives the attempts.
 
-The cell, the source line and the wake-up, from `signoff sim signoff/sweeps/crossed.toml wakeup snm offset --samples 2` (build/crossed/drawn), on the drawn core with footer fingers along the edge (commit aee8a8f). The snm figures are the worse of the two samples. The sleep offset is the offset bench's, nominal. The wake-up time is the worst of the nominal run and the two samples, with the source line's level before the release beside it.
+The cell, the source line and the wake-up, from `signoff sim signoff/sweeps/crossed.toml wakeup snm offset --samples 2` (build/crossed/drawn), on the drawn core with footer fingers along the edge (the benches and layout of commit aee8a8f, run from its work tree before the commit). The snm figures are the worse of the two samples. The sleep offset is the offset bench's, nominal. The wake-up time is the worst of the nominal run and the two samples, with the source line's level before the release beside it.
 
 | Corner | hold SNM 1.08 V | read SNM 1.08 V | hold SNM 0.95 V | read SNM 0.95 V | sleep offset | wake-up time | VSSC before the release |
 |---|---|---|---|---|---|---|---|
@@ -65,4 +65,34 @@ The hold SNM probes are held at 367 mV at every corner. The figure comes from tw
 
 ## Mismatch runs
 
-`make corners` runs signoff/sweeps/corners.toml, every row of the lock with its samples and three more: the function sequence at tt with 5 samples (function_mismatch) and the standby bench at ff_hot with 30 samples (standby_mismatch, reduction_mismatch). None of the three has been run yet. At about 16 minutes of CPU for one standby run and 20 to 28 minutes for one function run, they take about 10 hours of CPU.
+`make corners` runs the rows of signoff/sweeps/corners.toml whose names end in _mismatch, with `signoff run --only spec`: the function sequence at tt with 5 samples (function_mismatch) and the standby bench at ff_hot with 30 samples (standby_mismatch, standby_reduction_mismatch). Both were run on the drawn core with footer fingers along the edge, on a machine shared with other runs.
+
+### Function sequence at tt, 5 samples
+
+The run of 2026-12-20 21:32 (build/signoff/budlow_corners, the work tree before commit aee8a8f, with the ramp of 10 ns corners) failed the row: samples 3 and 4 stopped at 31.0 ns and 30.8 ns during the supply ramp, with a time step too small. Copies of their decks with the macro bench's present ramp, a corner every 0.5 ns and nothing else changed, were then run to the end and measured with measure.function.
+
+| Sample | Ramp | Bit errors | Bits checked | READY margin | VSSC at the wake | Unaddressed wordline peak | Iterations |
+|---|---|---|---|---|---|---|---|
+| 1 | 10 ns corners | 0 | 256 | 48.47 ns | 255.8 mV | 32.1 mV | 44,606 |
+| 2 | 10 ns corners | 0 | 256 | 48.49 ns | 236.4 mV | 32.2 mV | 43,545 |
+| 3 | 10 ns corners | stopped at 31.0 ns | | | | | |
+| 3 | 0.5 ns corners | 0 | 256 | 48.44 ns | 243.4 mV | 31.8 mV | 45,390 |
+| 4 | 10 ns corners | stopped at 30.8 ns | | | | | |
+| 4 | 0.5 ns corners | 0 | 256 | 48.42 ns | 240.1 mV | 32.3 mV | 45,275 |
+| 5 | 10 ns corners | 0 | 256 | 48.47 ns | 245.6 mV | 32.4 mV | 44,438 |
+
+Every sample reads all 256 bits back once it is past power-up. One run took 3,280 to 3,300 s of analysis with nine runs on eight cores. The note on the function run with mismatch at power-up gives the cause of the two stops. A whole 5-sample run with the fine ramp has not been made.
+
+### Standby bench at ff_hot, 30 samples
+
+The first run (build/signoff/budlow_corners, 2026-12-20 21:32) used a check that compared every cell with the inverse checkerboard. It counted 1 to 7 cells out of pattern in samples 1 to 5, which had powered up the other way and held their data (note on the standby bench without writes). Its remaining samples were stopped, and the check now compares each cell with itself.
+
+The second run (build/corners/standby, 2026-12-20 22:04, the bench of commit aee8a8f, run from its work tree before the commit) gave figures for 24 of 30 samples. Samples 6, 10, 13, 17, 20 and 28 stopped between 133.4 and 134.2 ns with a time step too small at node vdd_package, while the sleep control released the sequencer's reset. They were rerun from their own decks with the breakpoints that the standby bench now places from 100 to 250 ns (build/corners/standby_rerun), and measured with the bench's own post command.
+
+| Samples | Sleep current | Reduction | Sleep offset | Cells lost | Cells in the inverse checkerboard |
+|---|---|---|---|---|---|
+| 24 of the second run | 118.2 to 130.6 nA | 10.60 to 14.38 | 216.1 to 279.4 mV | 0 | 249 to 255 |
+| 6, rerun with the breakpoints | 122.0 to 134.8 nA | 10.53 to 13.08 | 204.6 to 261.7 mV | 0 | 251 to 255 |
+| all 30 | 118.2 to 134.8 nA (sample 17) | 10.53 (sample 17) to 14.38 | 204.6 to 279.4 mV | 0 | 249 to 255 |
+
+Every sample holds all 256 bits through the awake, sleep and clocked windows and meets both rows: at most 160 nA and a reduction of at least 3. The sample with the lowest offset (17, 204.6 mV) has both the highest current and the lowest reduction, as the clamp sets the offset. The standby current with CLK at 20 MHz in sleep differs from the current with CLK stopped by less than 0.1 nA in every sample. A whole 30-sample run with the breakpoints in the bench has not been made.

@@ -1,6 +1,6 @@
 # Function run with mismatch stops at power-up
 
-The first run of the function sequence at tt with mismatch (`make corners`, signoff/sweeps/corners.toml, 2026-12-20 21:31) lost samples 3 and 4 at 31.0 ns and 30.8 ns, during the supply ramp, with a time step too small and no node named. The nominal runs of every corner had passed that point in CI.
+The first run of the function sequence at tt with mismatch (`make corners`, signoff/sweeps/corners.toml, 2026-12-20 21:32) lost samples 3 and 4 at 31.0 ns and 30.8 ns, during the supply ramp, with a time step too small and no node named. The nominal runs of every corner had passed that point in CI.
 
 A dump of every node up to a stop at the same place (a scratch copy of the tt deck at trtol 7) shows why the ramp is the weak spot. While VDD rises, the source line floats up with the cells, and both nodes of every cell rise together, about 60 mV apart. When the footer grounds the source line near 30 ns, the 256 cells regenerate at once, and the solver takes that in steps of up to 0.7 ns from the 10 ns segments of the ramp.
 

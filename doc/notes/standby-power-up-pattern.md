@@ -6,7 +6,7 @@ The writes add nothing to a leakage figure, as long as every bit is held. The po
 
 ## Mismatch
 
-The first version of the check compared every cell with the inverse checkerboard at the end of the record. In the first samples of the 30-sample run at ff_hot (`make corners`, 2026-12-20 21:31) it counted 1 to 7 cells out of pattern in each of samples 1 to 5. A copy of the deck of sample 4 with the present check, which compares each cell at the awake mark with itself at the end, counted none lost. Those cells had powered up the other way, because their mismatch outweighs the 0.1 V imbalance at time zero, and they then held their data through the awake, sleep and clocked windows. A real array powers up into a pattern of its own in the same way, and the specification asks for every bit held, whatever the pattern.
+The first version of the check compared every cell with the inverse checkerboard at the end of the record. In the first samples of the 30-sample run at ff_hot (`make corners`, 2026-12-20 21:32) it counted 1 to 7 cells out of pattern in each of samples 1 to 5. A copy of the deck of sample 4 with the present check, which compares each cell at the awake mark with itself at the end, counted none lost. Those cells had powered up the other way, because their mismatch outweighs the 0.1 V imbalance at time zero, and they then held their data through the awake, sleep and clocked windows. A real array powers up into a pattern of its own in the same way, and the specification asks for every bit held, whatever the pattern.
 
 Sample 6 of that run stopped at 134.2 ns with a time step too small at node vdd_package, while the delay stage of the sleep control released the sequencer's reset. The same stop, at 133.6 ns, was met by a nominal copy with the supply ramp of the macro bench (a corner every 0.5 ns), while the same copy with the ramp of corners every 10 ns ran on. The standby bench keeps that ramp. The cause of the stop has not been found.
 
