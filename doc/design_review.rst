@@ -7,7 +7,7 @@ plan added A1. The first cut was then read as a design review: its netlists,
 benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). Each finding holds for the design as it was, and the design
 carries its fix. The last column gives the state from one run, the clean-clone
-CI run of commit 896a213 (build/signoff/budlow/spec/table.md), unless the
+CI run of commit f72601a (build/signoff/budlow/spec/table.md), unless the
 row names another run.
 
 .. list-table::
@@ -33,7 +33,7 @@ row names another run.
        every unaddressed wordline is printed (wl_unaddressed_peak_mv), and all
        256 bits are read back.
      - passes at all five corners: 0 bit errors of 256, unaddressed wordlines
-       peak at 26.3 to 39.7 mV on the extracted core
+       peak at 25.5 to 38.7 mV on the extracted core
    * - R2
      - A system that stops CLK when READY falls removes the edge that turns the
        footer off, and the array leaks with its source line grounded.
@@ -44,7 +44,7 @@ row names another run.
        samples SLEEP, and the source line settles at the offset (offset_mv).
        The macro bench stops CLK two cycles later, after the writes tried in
        sleep.
-     - passes: offset_mv 242.4 mV at ff_hot with CLK stopped right after the
+     - passes: offset_mv 243.1 mV at ff_hot with CLK stopped right after the
        edge
    * - R3
      - With a pull-up at a quarter of the NMOS leakage the offset settles near
@@ -54,8 +54,10 @@ row names another run.
        leakage at ff_hot. Clamp 0.30/0.13 um.
      - Standby bench at ff_hot prints reduction and offset_mv. The 30-sample
        mismatch run of the standby bench is in make corners.
-     - reduction 11.75 and offset 242.4 mV on the extracted core; the 30-sample
-       run has not been run (pending)
+     - reduction 11.77 and offset 243.1 mV on the extracted core; over 30
+       samples of make corners (doc/records.md) 10.53 to 14.38 and 204.6 to
+       279.4 mV, with 118.2 to 134.8 nA, six samples after a rerun past a
+       time step too small (pending until one whole run passes)
    * - R4
      - Probe cells on the core's own source line lift it during the sweep.
      - serious
@@ -71,16 +73,20 @@ row names another run.
        always-on latch, isolation of its outputs and a reset on wake.
      - Standby bench on the macro with the synthesised sequencer prints
        i_sleep_na and the sequencer's share i_seq_na.
-     - i_seq_na 1.0 nA in a 121.3 nA standby current
+     - i_seq_na 1.0 nA in a 121.2 nA standby current
    * - R6
      - At the cold corners the source line needs milliseconds to settle, so a
        clocked sleep of microseconds never reaches the offset.
      - serious
      - The macro bench stops CLK and sleeps 5 ms at every corner, with a
-       maximum step of 10 us.
+       maximum step of 10 us. The standby bench starts from the data that the
+       array powers up with instead of writing it, and checks that every cell
+       holds it to the end.
      - Macro bench prints vssc_at_wake_mv at every corner, to be within 10 mV
-       of offset.offset_mv.
-     - passes: within 0.3 mV at all five corners
+       of offset.offset_mv. Standby bench prints cells_lost and stops unless
+       all 256 cells held.
+     - passes: within 0.4 mV at all five corners; no cell lost at ff_hot, nor
+       in any of the 30 mismatch samples of make corners
    * - R7
      - A clock running in sleep costs microamperes in a powered sequencer.
      - serious
@@ -89,15 +95,15 @@ row names another run.
        the clock.
      - Standby bench prints i_sleep_clk_na with CLK at 20 MHz in sleep. The
        macro bench keeps CLK stopped until 25 ns after SLEEP falls.
-     - i_sleep_clk_na 121.33 nA against 121.32 nA with CLK stopped
+     - i_sleep_clk_na 121.23 nA against 121.22 nA with CLK stopped
    * - R8
      - The benches at the plan's CPU limits miss the 30-minute CI target.
      - serious
      - One snm or saoffset sample at most 5 s, the macro bench at most 10
        minutes.
      - CI prints its run time.
-     - not met (pending): CI took its printed run time, one function run about
-       45 minutes of CPU with every core busy, an snm sample about 11 s
+     - not met (pending): CI took 3164 s, one function run 2430 to 2514 s of
+       analysis with every core busy, an snm sample about 16 s
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -120,7 +126,7 @@ row names another run.
        0.15/0.25 um for read stability.
      - The project's row read_snm, at least 50 mV for the worst of 30 samples
        at every corner. The access bench prints the bounce of a whole-row read.
-     - passes: read SNM 74.8 mV at ff_hot, read bounce 17.1 mV at ss_cold
+     - passes: read SNM 75.6 mV at ff_hot, read bounce 17.3 mV at ss_cold
    * - F1
      - The sense amplifier offset sigma is 14.0 mV at ff_hot, close to the 15
        mV limit, and the latch NMOS pair gives 72 % of the variance.
@@ -132,7 +138,7 @@ row names another run.
      - saoffset row at every corner with 30 samples, and the project's row
        bitline_split, at least six times the 10 mV target at ss_cold and
        sf_cold.
-     - passes: sigma 5.83 to 9.72 mV (fs_hot), split 463.4 mV at sf_cold
+     - passes: sigma 5.83 to 9.72 mV (fs_hot), split 461.1 mV at sf_cold
    * - F2
      - The hold SNM bench held its probes at its own corner's offset, not at
        the largest.
@@ -141,8 +147,8 @@ row names another run.
        1.08 V with the clamp 4.5 sigma high, a value written once in the deck.
        The bench prints its own offset and fails when that is higher.
      - snm row at every corner.
-     - passes: hold SNM 252.0 mV at ff_hot; the highest own offset of 300 runs
-       is 321.6 mV
+     - passes: hold SNM 253.0 mV at ff_hot; the highest own offset of 300 runs
+       is 324.9 mV
    * - F3
      - ready_covers_wake could not fail for a sequencer fault, because CLK
        stayed stopped 200 ns after SLEEP fell.
@@ -150,7 +156,7 @@ row names another run.
      - The macro bench runs with WAKE = 0 and restarts CLK 25 ns after SLEEP
        falls.
      - Macro bench, ready_margin_ns at every corner.
-     - passes: 48 to 49 ns, about one period less the wake-up
+     - passes: 47.64 to 48.85 ns, about one period less the wake-up
    * - F4
      - The kit-cell sequencer was never woken from a collapsed VDD_SEQ.
      - serious
@@ -158,16 +164,23 @@ row names another run.
        with VDD_SEQ at 0 V, woken with CLK at 20 MHz and WAKE = 2.
      - The project's rows seq_wake_count and seq_release_margin at every
        corner.
-     - passes: 2 cycles at all five corners, release margin 6.78 ns or more
+     - passes: 2 cycles at all five corners, release margin 6.74 ns or more
    * - F5
      - The function run at sf_cold stopped with a time step too small where
        READY rose.
      - serious
-     - The macro decks run at reltol 1e-3 and wake with WAKE = 0. The cause of
-       the old stop was not isolated (note on the function run at sf_cold).
+     - The macro decks run at reltol 1e-3 and wake with WAKE = 0. The stop at
+       sf_cold itself was not reproduced. Stops of the same kind were found
+       where many latches switch in one step (the array at power-up, the
+       sleep control's release of the sequencer's reset), and breakpoints
+       there mend them: the macro bench ramps its supply with a corner every
+       0.5 ns and the standby bench places breakpoints from 100 to 250 ns.
+       Their deeper cause has not been found (note Function run held at trtol
+       1 by the co-simulated sequencer).
      - function_corners, function_corners_coverage and ready_covers_wake at
        every corner.
-     - passes at all five corners
+     - passes at all five corners, and in the 5 mismatch samples of make
+       corners at tt, two of them after a rerun with the fine ramp
    * - F6
      - The access measure took the first crossing of Q, and the far cell was
        read only as a one.
@@ -175,7 +188,7 @@ row names another run.
      - The measure takes the last crossing towards the level before the next
        edge. The access program reads the far cell as a one and as a zero.
      - Test case of a bouncing output, and the access bench.
-     - passes: the bouncing case gives 3.0 ns, access time 3.996 ns at ss_cold
+     - passes: the bouncing case gives 3.0 ns, access time 3.993 ns at ss_cold
    * - F7
      - Guards were computed and dropped in the wake-up and offset benches.
      - moderate
@@ -205,17 +218,20 @@ row names another run.
      - Tests of the zero threshold, a window with one sample, sweeps from VSSC
        and unpaired probe columns, and a generator of the SNM cases.
      - pytest
-     - passes: 128 tests
+     - passes: 132 tests
    * - F11
      - CI took about 60 minutes because the function runs started late and took
        40 minutes each.
      - serious
      - The lock lists the function rows first. The function program has five
        fewer cycles and the decks run at reltol 1e-3, which halves the Newton
-       iterations of a run.
+       iterations of a run. The standby bench no longer writes the array. trtol
+       7, which XSPICE devices lower to 1, cut the iterations by 43 % at sf_cold
+       but stopped the runs at tt, ss_cold and ff_hot, so it is not used.
      - CI prints its run time.
-     - not met (pending): the function runs start first but take about 45
-       minutes of CPU each on the extracted core with every core busy
+     - not met (pending): CI took 3164 s against 3567 s before; the function
+       runs take 2430 to 2514 s of analysis each on the extracted core with
+       every core busy
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.
@@ -227,6 +243,7 @@ row names another run.
    * - F13
      - The wake-up time was quantized to 1 ns.
      - minor
-     - One trig and targ measure gives the delay in full precision.
-     - wakeup bench
-     - passes: 2.5995 ns at ss_cold
+     - One trig and targ measure gives the delay in full precision. The macro
+       bench takes its READY margin and wake time the same way.
+     - wakeup and macro benches
+     - passes: wake-up 2.871 ns at ss_cold, READY margin from one measure

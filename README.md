@@ -38,30 +38,30 @@ sleep. Every analog block is hand-written SPICE on the kit's lv MOS.
 
 ## Results
 
-The core (256 cells, footer and clamp) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 896a213 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, footer fingers along the bottom edge and clamp) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit f72601a (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
-| standby current, sleep, checkerboard held | at most 160 nA | 121.3 nA | ff_hot | met, extracted core |
-| leakage reduction, array | at least 3 | 11.75 | ff_hot | met, extracted core (11.74 on the core alone, signoff/core.toml) |
-| hold SNM in sleep at the largest offset (367 mV), worst of 30 samples of 32 cells, 1.08 V | at least 100 mV | 252.0 mV | ff_hot | met |
-| read SNM, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 74.8 mV | ff_hot | met |
-| read access time, far row and column, both ways | at most 5 ns | 3.996 ns | ss_cold | met, extracted core |
-| wake-up, SLEEP fall to VSSC within 20 mV | at most 20 ns | 2.60 ns | ss_cold | met, extracted core |
+| standby current, sleep, every bit held | at most 160 nA | 121.2 nA | ff_hot | met, extracted core; 118.2 to 134.8 nA over 30 mismatch samples (doc/records.md) |
+| leakage reduction, array | at least 3 | 11.77 | ff_hot | met, extracted core; 10.53 to 14.38 over 30 mismatch samples |
+| hold SNM in sleep at the largest offset (367 mV), worst of 30 samples of 32 cells, 1.08 V | at least 100 mV | 253.0 mV | ff_hot | met |
+| read SNM, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 75.6 mV | ff_hot | met |
+| read access time, far row and column, both ways | at most 5 ns | 3.993 ns | ss_cold | met, extracted core |
+| wake-up, SLEEP fall to VSSC within 20 mV | at most 20 ns | 2.871 ns | ss_cold | met, extracted core |
 | sense amplifier offset sigma, 30 samples | at most 15 mV | 9.72 mV | fs_hot | met, and the 10 mV design target at every corner (5.83 to 9.72 mV) |
-| active power, reads and writes at 20 MHz | at most 60 uW | 41.8 uW | tt | met, extracted core |
+| active power, reads and writes at 20 MHz | at most 60 uW | 41.9 uW | tt | met, extracted core |
 | sleep offset start-up spread | at most 10 mV | 0.0001 mV | ss_cold | met, extracted core |
 | function at tt, 256 bits read back | 0 errors, 256 bits | 0 errors, 256 bits | tt | met, extracted core |
 | function at every corner | 0 errors, 256 bits | 0 errors, 256 bits at all five corners | | met, extracted core |
-| READY covers wake-up (WAKE = 0, CLK back within one period) | at least 0 ns | 48 ns | tt | met, extracted core |
+| READY covers wake-up (WAKE = 0, CLK back within one period) | at least 0 ns | 47.64 ns | ss_cold | met, extracted core |
 | kit-cell sequencer woken from a collapsed VDD_SEQ, cycles counted with WAKE = 2 (own row) | exactly 2 | 2 at all five corners | | met, extracted core |
-| reset release after VDD_SEQ within 2 % of VDD (own row) | at least 0 ns | 6.78 ns | tt | met, extracted core |
-| bitline split at SAE (own row) | at least 60 mV | 463.4 mV | sf_cold | met, schematic column |
-| standby current, stretch | at most 80 nA | 121.3 nA | ff_hot | stretch, not met |
-| hold SNM at 0.95 V, stretch | at least 100 mV | 198.9 mV | sf_cold | stretch, met |
+| reset release after VDD_SEQ within 2 % of VDD (own row) | at least 0 ns | 6.74 ns | tt | met, extracted core |
+| bitline split at SAE (own row) | at least 60 mV | 461.1 mV | sf_cold | met, schematic column |
+| standby current, stretch | at most 80 nA | 121.2 nA | ff_hot | stretch, not met |
+| hold SNM at 0.95 V, stretch | at least 100 mV | 198.5 mV | sf_cold | stretch, met |
 | model agreement, sequencer bench, reset test, flow | | not built | | pending |
 
-Further figures of the same run: sleep offset 242.4 mV at ff_hot and 293.8 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.3 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.3 nA, unaddressed wordlines at most 39.7 mV (ff_hot), and a VSSC bounce of 17.1 mV in a whole-row read at ss_cold. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin is computed from two measured times that ngspice prints to about 1 ns at 5 ms, so it is good to about 1 ns. The CI run took 3567 s, above the 30-minute aim of the specification (pending). Runs outside CI, the crossed corners among them, are in doc/records.md.
+Further figures of the same run: sleep offset 243.1 mV at ff_hot and 293.9 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.2 nA, unaddressed wordlines at most 38.7 mV (ff_hot), and a VSSC bounce of 17.3 mV in a whole-row read at ss_cold. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin and the wake-up time are each one trig and targ measure. The function sequence with 5 mismatch samples at tt read all 256 bits in every sample (two of them after a rerun past a stop at power-up, doc/records.md). The CI run took 3164 s, above the 30-minute aim of the specification and the 45 minutes of the plan (pending). Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
 
 ## Use
 
