@@ -1,3 +1,8 @@
+* KLU, not the default Sparse 1.3: the same time points, and about a quarter of the factor time on
+* the macro's matrix (0 to 460 ns of the function deck at tt: 1491 accepted points and 5678 and
+* 5677 iterations, 69.3 s of factoring with Sparse and 18.3 s with KLU)
+.options klu
+
 * supply through the package, and the bench's own supply for its buffers, whose ramp
 * comes from ramp.inc or ramp_fine.inc
 rsupply VDD_SOURCE VDD_PACKAGE 0.5
