@@ -7,7 +7,7 @@ plan added A1. The first cut was then read as a design review: its netlists,
 benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). Each finding holds for the design as it was, and the design
 carries its fix. The last column gives the state from one run, the clean-clone
-CI run of commit f72601a (build/signoff/budlow/spec/table.md), unless the
+CI run of commit 7993fbf (build/signoff/budlow/spec/table.md), unless the
 row names another run.
 
 .. list-table::
@@ -33,7 +33,7 @@ row names another run.
        every unaddressed wordline is printed (wl_unaddressed_peak_mv), and all
        256 bits are read back.
      - passes at all five corners: 0 bit errors of 256, unaddressed wordlines
-       peak at 25.5 to 38.7 mV on the extracted core
+       peak at 25.3 to 38.3 mV on the extracted core
    * - R2
      - A system that stops CLK when READY falls removes the edge that turns the
        footer off, and the array leaks with its source line grounded.
@@ -56,8 +56,8 @@ row names another run.
        mismatch run of the standby bench is in make corners.
      - reduction 11.77 and offset 243.1 mV on the extracted core; over 30
        samples of make corners (doc/records.md) 10.53 to 14.38 and 204.6 to
-       279.4 mV, with 118.2 to 134.8 nA, six samples after a rerun past a
-       time step too small (pending until one whole run passes)
+       279.4 mV, with 118.2 to 134.8 nA, all in one run of the benches of
+       commit 7993fbf
    * - R4
      - Probe cells on the core's own source line lift it during the sweep.
      - serious
@@ -102,8 +102,10 @@ row names another run.
      - One snm or saoffset sample at most 5 s, the macro bench at most 10
        minutes.
      - CI prints its run time.
-     - not met (pending): CI took 3164 s, one function run 2430 to 2514 s of
-       analysis with every core busy, an snm sample about 16 s
+     - not met (pending): CI took 1837 s; one function run 1098 to 1136 s,
+       power 13.1 minutes, access 7.0, standby 6.8, wake-up 3.8 and each
+       seqwake corner about 3.5; an snm sample about 13.6 s and a saoffset
+       sample about 5.1 s, with every core busy
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -156,7 +158,7 @@ row names another run.
      - The macro bench runs with WAKE = 0 and restarts CLK 25 ns after SLEEP
        falls.
      - Macro bench, ready_margin_ns at every corner.
-     - passes: 47.64 to 48.85 ns, about one period less the wake-up
+     - passes: 47.62 to 48.83 ns, about one period less the wake-up
    * - F4
      - The kit-cell sequencer was never woken from a collapsed VDD_SEQ.
      - serious
@@ -175,12 +177,14 @@ row names another run.
        sleep control's release of the sequencer's reset), and breakpoints
        there mend them: the macro bench ramps its supply with a corner every
        0.5 ns and the standby bench places breakpoints from 100 to 250 ns.
-       Their deeper cause has not been found (note Function run held at trtol
-       1 by the co-simulated sequencer).
+       Their deeper cause is not confirmed: a reading of the ngspice sources
+       suggests that a failed Newton solve of the OSDI transistors leaves every
+       retry at the same bad start (note Function run at a trtol lowered by
+       the co-simulated sequencer).
      - function_corners, function_corners_coverage and ready_covers_wake at
        every corner.
      - passes at all five corners, and in the 5 mismatch samples of make
-       corners at tt, two of them after a rerun with the fine ramp
+       corners at tt in one run of the benches of commit 7993fbf
    * - F6
      - The access measure took the first crossing of Q, and the far cell was
        read only as a one.
@@ -218,20 +222,22 @@ row names another run.
      - Tests of the zero threshold, a window with one sample, sweeps from VSSC
        and unpaired probe columns, and a generator of the SNM cases.
      - pytest
-     - passes: 132 tests
+     - passes: 137 tests
    * - F11
      - CI took about 60 minutes because the function runs started late and took
        40 minutes each.
      - serious
      - The lock lists the function rows first. The function program has five
-       fewer cycles and the decks run at reltol 1e-3, which halves the Newton
-       iterations of a run. The standby bench no longer writes the array. trtol
-       7, which XSPICE devices lower to 1, cut the iterations by 43 % at sf_cold
-       but stopped the runs at tt, ss_cold and ff_hot, so it is not used.
+       fewer cycles and the decks run at reltol 1e-3. The standby bench no
+       longer writes the array. The macro-level benches factor with KLU
+       instead of Sparse 1.3, and the function bench runs at xtrtol 2 instead
+       of the trtol of 1 that XSPICE devices impose, which takes 18 % fewer
+       Newton iterations; trtol 7 and chgtol 1e-13 stopped runs at some
+       corners, so they are not used.
      - CI prints its run time.
-     - not met (pending): CI took 3164 s against 3567 s before; the function
-       runs take 2430 to 2514 s of analysis each on the extracted core with
-       every core busy
+     - passes: CI took 1837 s against 3164 s before, within 45 minutes; the
+       function runs took 1098 to 1136 s each, within 20 minutes. The
+       specification's aim of 30 minutes is missed by 37 s (pending)
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.

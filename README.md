@@ -38,7 +38,7 @@ sleep. Every analog block is hand-written SPICE on the kit's lv MOS.
 
 ## Results
 
-The core (256 cells, footer fingers along the bottom edge and clamp) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit f72601a (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, footer fingers along the bottom edge and clamp) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 7993fbf (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The core (256 cells, footer fingers along the bottom edge and clamp) is drawn an
 | sleep offset start-up spread | at most 10 mV | 0.0001 mV | ss_cold | met, extracted core |
 | function at tt, 256 bits read back | 0 errors, 256 bits | 0 errors, 256 bits | tt | met, extracted core |
 | function at every corner | 0 errors, 256 bits | 0 errors, 256 bits at all five corners | | met, extracted core |
-| READY covers wake-up (WAKE = 0, CLK back within one period) | at least 0 ns | 47.64 ns | ss_cold | met, extracted core |
+| READY covers wake-up (WAKE = 0, CLK back within one period) | at least 0 ns | 47.62 ns | ss_cold | met, extracted core |
 | kit-cell sequencer woken from a collapsed VDD_SEQ, cycles counted with WAKE = 2 (own row) | exactly 2 | 2 at all five corners | | met, extracted core |
 | reset release after VDD_SEQ within 2 % of VDD (own row) | at least 0 ns | 6.74 ns | tt | met, extracted core |
 | bitline split at SAE (own row) | at least 60 mV | 461.1 mV | sf_cold | met, schematic column |
@@ -61,7 +61,7 @@ The core (256 cells, footer fingers along the bottom edge and clamp) is drawn an
 | hold SNM at 0.95 V, stretch | at least 100 mV | 198.5 mV | sf_cold | stretch, met |
 | model agreement, sequencer bench, reset test, flow | | not built | | pending |
 
-Further figures of the same run: sleep offset 243.1 mV at ff_hot and 293.9 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.2 nA, unaddressed wordlines at most 38.7 mV (ff_hot), and a VSSC bounce of 17.3 mV in a whole-row read at ss_cold. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin and the wake-up time are each one trig and targ measure. The function sequence with 5 mismatch samples at tt read all 256 bits in every sample (two of them after a rerun past a stop at power-up, doc/records.md). The CI run took 3164 s, above the 30-minute aim of the specification and the 45 minutes of the plan (pending). Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
+Further figures of the same run: sleep offset 243.1 mV at ff_hot and 293.9 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.2 nA, unaddressed wordlines at most 38.3 mV (ff_hot), and a VSSC bounce of 17.3 mV in a whole-row read at ss_cold. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin and the wake-up time are each one trig and targ measure. `make corners` passed in one run of the same benches: the function sequence with 5 mismatch samples at tt read all 256 bits in every sample, and the 30 standby samples at ff_hot held every bit (doc/records.md). The CI run took 1837 s, within the 45 minutes of the plan and 37 s above the 30-minute aim of the specification (pending); each function run took 1098 to 1136 s. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
 
 ## Use
 
@@ -69,7 +69,7 @@ Further figures of the same run: sleep offset 243.1 mV at ff_hot and 293.9 mV at
 |---|---|
 | `make typ` | builds the sequencer and the stimulus, then runs the whole macro at tt with the sequencer in co-simulation: checkerboard written, writes tried in sleep, 5 ms of sleep, wake and read-back |
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
-| `make corners` | the mismatch rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples and the standby bench at ff_hot with 30, about 9 hours of CPU on a loaded machine, recorded in doc/records.md |
+| `make corners` | the mismatch rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples and the standby bench at ff_hot with 30, about 45 minutes on eight cores (340 minutes of CPU), recorded in doc/records.md |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 

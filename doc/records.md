@@ -81,7 +81,19 @@ The run of 2026-12-20 21:32 (build/signoff/budlow_corners, the work tree before 
 | 4 | 0.5 ns corners | 0 | 256 | 48.42 ns | 240.1 mV | 32.3 mV | 45,275 |
 | 5 | 10 ns corners | 0 | 256 | 48.47 ns | 245.6 mV | 32.4 mV | 44,438 |
 
-Every sample reads all 256 bits back once it is past power-up. One run took 3,280 to 3,300 s of analysis with nine runs on eight cores. The note on the function run with mismatch at power-up gives the cause of the two stops. A whole 5-sample run with the fine ramp has not been made.
+Every sample reads all 256 bits back once it is past power-up. One run took 3,280 to 3,300 s of analysis with nine runs on eight cores. The note on the function run with mismatch at power-up gives the cause of the two stops.
+
+The run of 2026-12-21 02:59 (`make corners`, build/signoff/budlow_corners, the benches of commit 7993fbf: fine ramp, KLU and xtrtol 2) passed the row in one run:
+
+| Sample | Bit errors | Bits checked | READY margin | VSSC at the wake | Unaddressed wordline peak | Iterations | Analysis |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | 256 | 48.48 ns | 255.8 mV | 31.8 mV | 36,949 | 1,262 s |
+| 2 | 0 | 256 | 48.48 ns | 236.4 mV | 32.0 mV | 36,417 | 1,256 s |
+| 3 | 0 | 256 | 48.45 ns | 243.4 mV | 31.6 mV | 36,757 | 1,242 s |
+| 4 | 0 | 256 | 48.42 ns | 240.1 mV | 32.0 mV | 36,942 | 1,254 s |
+| 5 | 0 | 256 | 48.47 ns | 245.6 mV | 32.0 mV | 36,381 | 1,246 s |
+
+The five runs shared the eight cores with the standby samples of the same command.
 
 ### Standby bench at ff_hot, 30 samples
 
@@ -95,4 +107,8 @@ The second run (build/corners/standby, 2026-12-20 22:04, the bench of commit aee
 | 6, rerun with the breakpoints | 122.0 to 134.8 nA | 10.53 to 13.08 | 204.6 to 261.7 mV | 0 | 251 to 255 |
 | all 30 | 118.2 to 134.8 nA (sample 17) | 10.53 (sample 17) to 14.38 | 204.6 to 279.4 mV | 0 | 249 to 255 |
 
-Every sample holds all 256 bits through the awake, sleep and clocked windows and meets both rows: at most 160 nA and a reduction of at least 3. The sample with the lowest offset (17, 204.6 mV) has both the highest current and the lowest reduction, as the clamp sets the offset. The standby current with CLK at 20 MHz in sleep differs from the current with CLK stopped by less than 0.1 nA in every sample. A whole 30-sample run with the breakpoints in the bench has not been made.
+Every sample holds all 256 bits through the awake, sleep and clocked windows and meets both rows: at most 160 nA and a reduction of at least 3. The sample with the lowest offset (17, 204.6 mV) has both the highest current and the lowest reduction, as the clamp sets the offset. The standby current with CLK at 20 MHz in sleep differs from the current with CLK stopped by less than 0.1 nA in every sample.
+
+The third run (`make corners` of 2026-12-21 02:59, build/signoff/budlow_corners, the benches of commit 7993fbf, with the breakpoints and KLU) ran all 30 samples through without a stop and passed both rows. Each sample gave the same figures as the table above to the printed digits: 118.2 nA (sample 3) to 134.8 nA (sample 17), a reduction of 10.53 (sample 17) to 14.38 (sample 3), an offset of 204.6 to 279.4 mV, no cell lost, 249 to 255 cells in the inverse checkerboard, and less than 0.1 nA between the current with CLK at 20 MHz and with CLK stopped. One sample took 422 to 517 s.
+
+The whole command, with the five function samples beside it, took 2,680 s on eight cores and about 340 minutes of CPU, and signoff passed its three rows.

@@ -8,4 +8,4 @@ A dump of every node up to a stop at the same place (a scratch copy of the tt de
 
 The macro bench now ramps the supply with a corner every 0.5 ns (benches/ramp_fine.inc). Each corner is a breakpoint, so the step stays short while the array resolves. Copies of the decks of samples 3 and 4 with that ramp and nothing else changed ran to 300 ns (about 800 accepted points each), past the point where they had stopped. The other benches keep the ramp with corners every 10 ns, because a copy of the standby bench with the fine ramp stopped at 133.6 ns, in the release of the sequencer's reset.
 
-The whole 5-sample run has not been repeated with the fine ramp yet.
+The whole 5-sample run was repeated with the fine ramp, KLU and xtrtol 2 by `make corners` on the benches of commit 7993fbf, and every sample ran through and read all 256 bits (doc/records.md).

@@ -71,4 +71,4 @@ The stop at ss_cold with chgtol 1e-13 printed a singular matrix at a storage nod
 
 ## State
 
-The macro bench runs at xtrtol 2 with KLU; the access and wake-up benches keep trtol 1, with KLU. Design review F11 asks for 20 minutes of CPU. The scratch runs took 1,090 to 1,139 s with five to eight runs on the machine; the figure in CI, with every core busy, is in the pending list.
+The macro bench runs at xtrtol 2 with KLU; the access and wake-up benches keep trtol 1, with KLU. Design review F11 asks for 20 minutes of CPU. In the clean-clone CI of commit 7993fbf, with every core busy, each function run took 1,098 to 1,136 s and the same iterations as the scratch runs (35,115 to 36,664), and CI took 1837 s instead of 3164 s. The five mismatch samples of `make corners` at tt ran through at these settings too (doc/records.md). The 10 minutes of design review R8 are not met.
