@@ -19,7 +19,7 @@ xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 * ngspice lowers trtol to 1 in any circuit with an XSPICE device (the co-simulated sequencer), and
 * xtrtol overrides it: at 2 the whole run took about 18 % fewer Newton iterations at all five corners
 * and read all 256 bits, while trtol 7 and chgtol 1e-13 each stopped at some corner with a time step
-* too small (note on the function run's trtol)
+* too small (note Function run at a trtol lowered by the co-simulated sequencer)
 set xtrtol=2
 save v(clk) v(sleep) v(ready) v(vdd_m) v(xdut.xcore.vssc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 tran 0.1n 5.00228m 0 10u uic

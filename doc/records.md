@@ -109,6 +109,6 @@ The second run (build/corners/standby, 2026-12-20 22:04, the bench of commit aee
 
 Every sample holds all 256 bits through the awake, sleep and clocked windows and meets both rows: at most 160 nA and a reduction of at least 3. The sample with the lowest offset (17, 204.6 mV) has both the highest current and the lowest reduction, as the clamp sets the offset. The standby current with CLK at 20 MHz in sleep differs from the current with CLK stopped by less than 0.1 nA in every sample.
 
-The third run (`make corners` of 2026-12-21 02:59, build/signoff/budlow_corners, the benches of commit 7993fbf, with the breakpoints and KLU) ran all 30 samples through without a stop and passed both rows. Each sample gave the same figures as the table above to the printed digits: 118.2 nA (sample 3) to 134.8 nA (sample 17), a reduction of 10.53 (sample 17) to 14.38 (sample 3), an offset of 204.6 to 279.4 mV, no cell lost, 249 to 255 cells in the inverse checkerboard, and less than 0.1 nA between the current with CLK at 20 MHz and with CLK stopped. One sample took 422 to 517 s.
+The third run (`make corners` of 2026-12-21 02:59, build/signoff/budlow_corners, the benches of commit 7993fbf, with the breakpoints and KLU) ran all 30 samples through without a stop and passed both rows. Each sample gave the same figures as the table above to the printed digits: 118.2 nA (sample 3) to 134.8 nA (sample 17), a reduction of 10.53 (sample 17) to 14.38 (sample 3), an offset of 204.6 to 279.4 mV, no cell lost, 249 to 255 cells in the inverse checkerboard, and less than 0.1 nA between the current with CLK at 20 MHz and with CLK stopped. One sample took 422 to 517 s of wall time, beside up to seven other runs.
 
 The whole command, with the five function samples beside it, took 2,680 s on eight cores and about 340 minutes of CPU, and signoff passed its three rows.
