@@ -28,11 +28,12 @@ meas tran supply find v(vdd_m) at=1u
 let half = 0.5 * supply
 meas tran vssc_wake find v(xdut.xcore.vssc) when v(sleep)=$&half fall=last
 meas tran released when v(sleep)=$&half fall=last
-* first fall below 20 mV after the release; later reads bounce the source line past 20 mV again.
+* first fall below 20 mV after the release, as later reads bounce the source line past 20 mV again,
+* and READY's first rise after the release, so an early glitch of READY is not hidden by its last rise.
 * the search starts 100 ns early, as $& prints only six digits, which round 5 ms to 5 ns.
 * each time is one trig and targ measure, since two times near 5 ms printed apart lose the nanoseconds
 let search = released - 100e-9
-meas tran ready_margin trig v(xdut.xcore.vssc) val=0.02 fall=1 td=$&search targ v(ready) val=$&half rise=last
+meas tran ready_margin trig v(xdut.xcore.vssc) val=0.02 fall=1 td=$&search targ v(ready) val=$&half rise=1 td=$&search
 meas tran wake trig v(sleep) val=$&half fall=last targ v(xdut.xcore.vssc) val=0.02 fall=1 td=$&search
 let vssc_at_wake_mv = vssc_wake * 1000
 let ready_margin_ns = ready_margin * 1e9

@@ -24,10 +24,9 @@ let t_wake_ns = t_wake * 1e9
 let vssc_before_mv = vssc_before * 1000
 echo "t_wake_ns = $&t_wake_ns"
 echo "vssc_before_mv = $&vssc_before_mv"
-* a source line still near ground at the release would give a wake-up time without the discharge of the offset
-if vssc_before_mv < 100
-  echo "error: the source line had not settled at its sleep offset before SLEEP fell"
-  quit 1
-end
+* the source line must sit within 5 % of its settled offset when SLEEP falls
+meas tran released when v(sleep)=$&half fall=last
+let source = v(xdut.xcore.vssc)
+.include $ROOT/benches/settled.ctl
 .endc
 .end

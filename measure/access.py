@@ -1,25 +1,9 @@
 """Read access time, CLK rising edge to Q, from an ngspice wrdata record.
 
-    python3 -m measure.access [FILE] [--reads READS] [--vdd VOLTS]
-
-FILE holds time, v(clk) and the outputs, and defaults to $SIGNOFF_DIR/access.txt.
-READS defaults to access_reads.txt beside FILE and lists one read a line:
-
-    EDGE OUTPUT LEVEL
-
-EDGE counts the rising crossings of VDD/2 by CLK from 1, OUTPUT names a vector
-of FILE (v(q3) or q3) and LEVEL is 0 or 1.  Blank lines and text after # are
-ignored.  The deck can write the file with echo, for instance
-`echo 3 v(q0) 1 >> $SIGNOFF_DIR/access_reads.txt`.
-
-A read's access time runs from its CLK edge to the last crossing of VDD/2 by
-the output towards LEVEL before the next rising edge of CLK (or the end of the
-record).  An output that crosses, falls back and crosses again is read when it
-settles, not at its first crossing, so a bounce on Q counts against the
-access time.  The output must still be on the LEVEL side at the end of the
-cycle, so every read must change its output.
-VDD is the CLK high level (the median of the samples above the middle of its
-swing) unless --vdd gives it.
+A read lasts from its CLK edge to the last crossing of VDD/2 by the output
+before the next rising edge, so an output that bounces is read when it settles.
+The reads file lists one read a line as EDGE OUTPUT LEVEL, with EDGE counted
+from 1 over the rising crossings of CLK.
 """
 
 import argparse

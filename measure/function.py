@@ -1,18 +1,8 @@
-"""Read-back errors and wordline disturb of the function bench.
+"""Read-back errors and wordline disturb of the macro benches.
 
-    python3 -m measure.function [FILE] [--ops OPS]
-
-FILE is the wrdata record of the deck (time, v(clk), v(vdd_m), v(q0) to v(q15)
-and the wordlines v(xdut.wl0) to v(xdut.wl15)) and defaults to
-$SIGNOFF_DIR/function.txt.  OPS is the operations file that scripts/stimulus.py
-wrote with the stimulus, one line an access: KIND TIME_NS ADDRESS DATA_HEX.
-
-A read is checked just before the next rising CLK edge, or at the end of the
-record.  A bit counts as correct only when Q is past 70 % of VDD for a one or
-below 30 % for a zero, so an output left near the middle is an error.  Every
-write, blocked write and read window (from its CLK edge to the next) gives the
-peak of each wordline that the access does not address; a blocked write
-addresses no row.
+A read is checked 1 ns before the next rising CLK edge, and a bit counts as
+correct only past 70 % of VDD for a one or below 30 % for a zero, so an output
+left near the middle is an error.  A blocked write addresses no row.
 """
 
 import argparse
@@ -58,14 +48,14 @@ def peak(time, values, start, stop):
     return max(inside + edges)
 
 
-def evaluate(path, ops_path):
+def evaluate(path, ops_path, macro="xdut."):
     _, columns = read_wrdata(path)
     ops = read_ops(ops_path)
     time = columns["time"]
     clock = vector(columns, "v(clk)", path)
     supply = vector(columns, "v(vdd_m)", path)
     outputs = [vector(columns, f"v(q{bit})", path) for bit in range(BITS)]
-    wordlines = [vector(columns, f"v(xdut.wl{row})", path) for row in range(ROWS)]
+    wordlines = [vector(columns, f"v({macro}wl{row})", path) for row in range(ROWS)]
 
     middle = 0.5 * max(supply)
     edges = crossings(time, clock, middle, rising=True)

@@ -1,36 +1,11 @@
 """Settled supply currents from an ngspice wrdata record.
 
 A current counts as settled when the time-weighted mean over the last tenth of
-the record differs from the mean over the tenth before it by at most 2 % of
-the larger of the two.  The figure is the mean over the last tenth.  A current
-that is exactly zero over both tenths fails, as no device leaks exactly zero
-and such a vector is not connected to what it names.
-
-    python3 -m measure.standby [FILE] --name i_sleep_na=-i(vdd)@sleep --scale 1e9
-        --ratio reduction=i(vssc)@awake/i(vssc)@sleep --hold v(sleep)
-
-FILE defaults to $SIGNOFF_DIR/standby.txt.  A vector name with a leading
-minus sign is negated, which turns the current ngspice reports through a
-supply source into the current drawn from it.  --scale multiplies every
---name figure; ratios are taken between settled means and are never scaled.
-
-A vector may carry a window, VECTOR@MARK, for a record that holds several
-states one after another.  The window runs from the line of kind MARK in the
-operations file of the stimulus program to the next line of that file, and
-the rule above then applies to that window alone (its last tenth against the
-tenth before).  The operations file (--marks, by default standby.ops beside
-FILE) is the one scripts/stimulus.py writes, one line a mark or operation:
-
-    KIND TIME_NS ADDRESS DATA_HEX
-
-A mark must appear exactly once and must not be the last line.
-
---hold VECTOR names a vector of the record, such as an input pin, that must
-stay on one side of the middle of its swing through every window, and
---hold VECTOR@MARK through the window of that mark alone.  A window whose
-held vector crosses has left its state and fails, and so does a window that
-no --hold applies to.  The first 1 % of a window is not checked, because the
-edge that opens the window at its mark is still finishing there.
+its window differs from the mean over the tenth before it by at most 2 % of the
+larger.  A window runs from a mark of the stimulus program's operations file to
+the next line of that file, and a vector given with --hold must stay on one side
+of its middle through the window, or the window has left its state.  A current
+that is exactly zero fails, as it is not connected to what it names.
 """
 import argparse
 import math

@@ -1,22 +1,9 @@
 #!/usr/bin/env python3
-"""Names the devices that carry the core's source-line current, for an ngspice deck.
+"""Kit MOS of a netlist that carry the core's source-line current, or a block's supply current.
 
-    python3 scripts/source_line.py [--save] PATH NETLIST [NETLIST ...]
-
-The NETLIST files hold what the run simulates, with the subcircuit `core` as a
-schematic (source_driver inside) or as a flat extraction. PATH is the core's
-instance path in the deck, for example xdut.xmacro.xcore. Every lv NMOS of the
-core with one diffusion on the source line and the other on VSS carries the
-source-line current: the footer, its fingers and the clamp.
-
-The output is one line: with --save the drain-current vectors to save,
-separated by spaces, and without it their sum as an expression with no spaces.
 The kit's lv MOS reports its channel current positive whichever diffusion the
-netlist names as drain, and the source line never sits below VSS, so every
-term counts from the source line into VSS. A deck reads it by backquote
-substitution:
-
-    set source_line = `python3 $ROOT/scripts/source_line.py xdut.xcore run.sp cells.spice`
+netlist names as drain, so each sum counts the current out of the source line
+or out of the supply.
 """
 
 import argparse
@@ -101,27 +88,47 @@ def source_line_devices(text, path):
         internal = f"{path.lower()}.{SOURCE_LINE}"
         ends = {drain, source}
         if ends == {internal, GROUND}:
-            found.append(instance)
+            found.append((instance, model))
     if not found:
         raise NetlistError("no NMOS of the core joins the source line to VSS")
     return found
 
 
-def probe(instance):
-    return f"@n.{instance}.n{NMOS}[ids]"
+def supply_devices(text, cell, path, supply="vdd"):
+    """Every kit MOS below one instance of CELL with exactly one diffusion on its SUPPLY port."""
+    library = subcircuits(text)
+    if cell not in library:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    ports, _ = library[cell]
+    if supply not in ports:
+        raise NetlistError(f"subcircuit {cell} has no port {supply}")
+    net = f"{path.lower()}.{supply}"
+    nets = [f"{path.lower()}.{port}" for port in ports]
+    found = []
+    for instance, model, (drain, _, source, _) in devices(library, cell, nets, path.lower()):
+        if (drain == net) != (source == net):
+            found.append((instance, model))
+    if not found:
+        raise NetlistError(f"no device of {cell} has a diffusion on {supply}")
+    return found
+
+
+def probe(instance, model=NMOS):
+    return f"@n.{instance}.n{model}[ids]"
 
 
 def save_line(found):
-    return " ".join(probe(instance) for instance in found)
+    return " ".join(probe(instance, model) for instance, model in found)
 
 
 def sum_line(found):
-    return "+".join(probe(instance) for instance in found)
+    return "+".join(probe(instance, model) for instance, model in found)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/source_line.py")
     parser.add_argument("--save", action="store_true")
+    parser.add_argument("--supply", metavar="CELL")
     parser.add_argument("path")
     parser.add_argument("netlists", nargs="+")
     arguments = parser.parse_args(argv)
@@ -130,7 +137,10 @@ def main(argv=None):
         for netlist in arguments.netlists:
             with open(netlist) as handle:
                 text += handle.read() + "\n"
-        found = source_line_devices(text, arguments.path)
+        if arguments.supply:
+            found = supply_devices(text, arguments.supply.lower(), arguments.path)
+        else:
+            found = source_line_devices(text, arguments.path)
     except (OSError, NetlistError) as error:
         print(f"source_line: {error}", file=sys.stderr)
         return 1

@@ -160,14 +160,14 @@ def access():
 
 
 def power(pairs=4):
-    """Writes and reads alternating on toggling data, after a settled warm-up."""
-    program = Program()
+    """Writes and reads alternating on toggling data, after one warm-up pair; every read is checked."""
+    # WAKE = 0: READY rises one cycle after reset, so no idle cycles are simulated before the accesses
+    program = Program(wake=0)
     reset_and_wake(program)
-    for step in range(2):
-        word = step % WORDS
-        data = 0x5555 if step % 2 == 0 else 0xAAAA
-        program.cycle(ce=1, we=1, address=word, data=data, kind="write")
-        program.cycle(ce=1, address=word, kind="read", data=data)
+    program.cycle(ce=1, we=1, address=0, data=0x5555, kind="write")
+    program.cycle(ce=1, address=0, kind="read", data=0x5555)
+
+    # every write flips the whole word from its power-up state and every read toggles all of Q
     program.mark("window")
     for step in range(pairs):
         word = (step + 5) % WORDS

@@ -12,7 +12,7 @@ PATH = "xdut.xmacro.xcore"
 
 
 def found(name):
-    return source_line.source_line_devices((CASES / name).read_text(), PATH)
+    return [instance for instance, _ in source_line.source_line_devices((CASES / name).read_text(), PATH)]
 
 
 def test_schematic_footer_and_clamp():
@@ -21,7 +21,8 @@ def test_schematic_footer_and_clamp():
 
 def test_extracted_fingers_in_either_direction():
     assert found("source_line_extracted.spice") == [f"{PATH}.x1", f"{PATH}.x2", f"{PATH}.x3"]
-    expression = source_line.sum_line(found("source_line_extracted.spice"))
+    devices = source_line.source_line_devices((CASES / "source_line_extracted.spice").read_text(), PATH)
+    expression = source_line.sum_line(devices)
     assert expression == (f"@n.{PATH}.x1.nsg13_lv_nmos[ids]+@n.{PATH}.x2.nsg13_lv_nmos[ids]"
                           f"+@n.{PATH}.x3.nsg13_lv_nmos[ids]")
 
@@ -57,3 +58,35 @@ def test_missing_netlist_fails():
     result = subprocess.run([sys.executable, "scripts/source_line.py", PATH, str(CASES / "absent.spice")],
                             capture_output=True, text=True)
     assert result.returncode == 1 and result.stdout == ""
+
+
+def test_supply_devices_of_a_block():
+    text = (CASES / "supply_control.spice").read_text()
+    found = source_line.supply_devices(text, "control", "xdut.xmacro.xcontrol")
+    # the stacked pull-up counts once, at its supply end; a device with both diffusions on VDD carries nothing
+    assert found == [("xdut.xmacro.xcontrol.xfirst.xp1", "sg13_lv_pmos"),
+                     ("xdut.xmacro.xcontrol.xsecond.xpa", "sg13_lv_pmos"),
+                     ("xdut.xmacro.xcontrol.xpass", "sg13_lv_nmos")]
+    assert source_line.sum_line(found).split("+")[0] == "@n.xdut.xmacro.xcontrol.xfirst.xp1.nsg13_lv_pmos[ids]"
+
+
+def test_supply_command_line():
+    result = subprocess.run([sys.executable, "scripts/source_line.py", "--save", "--supply", "control",
+                             "xdut.xcontrol", str(CASES / "supply_control.spice")],
+                            capture_output=True, text=True, check=True)
+    assert len(result.stdout.split()) == 3
+
+
+@pytest.mark.parametrize("cell, message", [("sense_amp", "no subcircuit sense_amp"),
+                                           ("stack_driver", "no device")])
+def test_supply_devices_fail(cell, message):
+    text = (CASES / "supply_control.spice").read_text()
+    if cell == "stack_driver":
+        text = text.replace("xp1 MID A VDD VDD", "xp1 MID A MID VDD").replace("xp2 Y A MID VDD", "xp2 Y A MID MID")
+    with pytest.raises(source_line.NetlistError, match=message):
+        source_line.supply_devices(text, cell, "xdut.xcontrol")
+
+
+def test_supply_port_missing():
+    with pytest.raises(source_line.NetlistError, match="no port vdd"):
+        source_line.supply_devices(".subckt control A VSS\n.ends\n", "control", "xdut.xcontrol")

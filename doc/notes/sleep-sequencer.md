@@ -27,7 +27,7 @@ spice/sleep_control.spice is on the always-on VDD.
 | sleep latch | complex gate LATCH_N and inverter LATCH | set by SLEEP_ACK while SEQ_RST_N is high, cleared by a low SLEEP or RST_N, which wins. Pull-ups are 0.5 um long because they are off in sleep |
 | footer enable | inverter LATCH to SLP_N, PMOS 0.3/0.4 | off PMOS in sleep, still 0.7 ns from latch to SLP_N at ss_cold |
 | supply switch | PMOS 6/0.4, two fingers | drop at the clock edge under 10 % of VDD, off current inside the sequencer's share |
-| decoupling | NMOS gate 8/8 on VDD_SEQ | supplies about 100 fC at each clock edge, draws nothing once VDD_SEQ has collapsed |
+| decoupling | kit MIM capacitor, 20 um by 20 um (about 0.6 pF), on VDD_SEQ | supplies about 100 fC at each clock edge, draws nothing once VDD_SEQ has collapsed |
 | isolation | NAND with a two-high SLP_N stack, then inverter | a floating input finds its pull-down stack off and its pull-up in parallel with an on device |
 | reset release | NAND HOLD, slow inverter (PMOS 0.15/4 into an NMOS gate 1.5/1.5), inverter, NOR | asserts SEQ_RST_N through the NOR at once, releases it after the slow stage |
 
