@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STIMULUS := function access power standby wakeup seqwake
+ARRAY_BLOCKS := core_connection.sp core_start.sp core_save.ctl core_held.ctl split_loads.sp
 CROSSED_BENCHES := seqwake snm offset saoffset split wakeup
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 
@@ -15,10 +16,13 @@ all: build
 
 build: seq-build stimulus layout
 
-stimulus: $(STIMULUS:%=build/stim/%_sources.sp)
+stimulus: $(STIMULUS:%=build/stim/%_sources.sp) $(ARRAY_BLOCKS:%=build/stim/%)
 
 build/stim/%_sources.sp: scripts/stimulus.py
 	$(PYTHON) scripts/stimulus.py --out build/stim $*
+
+$(ARRAY_BLOCKS:%=build/stim/%) &: scripts/array_blocks.py scripts/stimulus.py
+	$(PYTHON) scripts/array_blocks.py --out build/stim
 
 # whole macro at the typical corner
 typ: build

@@ -8,14 +8,21 @@ sense amplifier input offset by bisection
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* differential input through the source resistors
+* differential input through the source resistors, released 0.1 ns before every SAE pulse and
+* applied again 0.1 ns after its end, so the bitlines float while the input pair kicks back
+* the release is a bench switch: a kit PMOS of 2 um put 95 mV of its channel charge on both
+* bitlines and took 4.5 % off the split at fs_hot, which a precharged bitline does not see
 vbl bl_s 0 {vcm}
 vblb blb_s 0 {vcm}
-xrbl bl_s bl vss rppd w=0.5u l=2u
-xrblb blb_s blb vss rppd w=0.5u l=2u
+xrbl bl_s bl_r vss rppd w=0.5u l=2u
+xrblb blb_s blb_r vss rppd w=0.5u l=2u
+sdrivebl bl_r bl drive 0 drive
+sdriveblb blb_r blb drive 0 drive
+vdrive drive 0 pulse({vdd} 0 0.2n 0.1n 0.1n 1.6n 2.4n)
+.model drive sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 * controls through source resistors
-* precharge stays off and the bitlines start at the applied levels
+* precharge stays off
 vpre pre_s 0 {vdd}
 vwei wei_s 0 0
 vd d_s 0 0
@@ -43,8 +50,9 @@ xc12 bl blb vss vss vdd vss bitcell
 xc13 bl blb vss vss vdd vss bitcell
 xc14 bl blb vss vss vdd vss bitcell
 xc15 bl blb vss vss vdd vss bitcell
-xwbl bl vss cparasitic c=8f
-xwblb blb vss cparasitic c=8f
+* extracted wire of the edge column's BL, the smallest bitline, on both sides
+xwbl bl vss cparasitic c=5.24f
+xwblb blb vss cparasitic c=5.24f
 
 * output load
 xbq q_load q vdd vss sg13g2_buf_1
@@ -58,13 +66,14 @@ let low = -0.08
 let high = 0.08
 let mid = 0
 let step = 0
-let halt = 2.4e-9
-stop when time > 2.4n
-tran 100p 19.7n
+let halt = 2.0e-9
+stop when time > 2.0n
+tran 100p 19n
 
-* one SAE pulse a step, the input moved between pulses
+* one SAE pulse a step, the input moved between pulses while it drives the bitlines
 * SAE stays high 1.2 ns as in a read, since Q needs about 1 ns at ss_cold, and low 1.0 ns
-* so that the latch is level again before the next step
+* so that the latch is level again before the next step; Q holds its decision after SAE falls,
+* and is read 0.2 ns after it, so the bitlines have 0.6 ns to reach the new split
 while step < 8
   if v(q)[length(v(q)) - 1] > supply / 2
     let high = mid

@@ -1,0 +1,27 @@
+# Sense amplifier offset with floating bitlines
+
+The saoffset bench held both bitlines behind about 1 kOhm of kit rppd from ideal sources, a time constant near 30 ps, so the charge that the input pair throws back onto the bitlines when SAE fires was absorbed by the sources. In a read the bitlines float at that moment. The bench now applies the split through the same resistors and a bench switch, opens the switch 0.1 ns before each SAE pulse and closes it again 0.1 ns after SAE has fallen. Q holds its decision once SAE is low, so the bisection reads it 0.2 ns after the fall, moves the sources, and the bitlines reach the new split within the 0.6 ns left before the next release. The 8-step bisection and its 2.4 ns step are unchanged.
+
+## Bitline capacitance
+
+Each bitline carries the extracted wire of the edge column's BL, 5.24 fF, the smallest bitline of the drawn core (inner bitlines and every BLB are 6.35 to 6.36 fF). The 16 cell instances add their access drains and the column adds its own devices. The kickback swing grows as the capacitance falls, so the smallest wire covers every column. The bench keeps both sides equal so that its figure is the amplifier's own offset.
+
+The edge columns are unequal in the core, 5.24 fF on BL against 6.36 fF on BLB. With those two wires the bench gives a systematic offset of +12.2 mV at fs_hot without mismatch, against -0.3 mV with equal wires (one bisection step is 0.625 mV). The sigma row does not see a mean, so this offset is not in any figure yet, and it stands against the split at SAE of BL0 and BL15.
+
+## Release device
+
+A kit PMOS of 2.0/0.13 um in place of the switch was tried first, its gate through rppd. Its channel charge lifted both bitlines by about 95 mV at release, above VDD, and took 4.5 % off a 40 mV split at fs_hot without mismatch. A precharged bitline does not carry that, so the release is a bench switch, as the start switch of the offset bench.
+
+## Figures
+
+Thirty samples at fs_hot (`signoff sim signoff/budlow.toml saoffset --corner fs_hot --samples 30`), the same seeds before and after:
+
+| Bitlines | Mean | Sigma |
+|---|---|---|
+| held by the sources (old bench) | -1.06 mV | 9.72 mV |
+| held, new timing and 5.24 fF wires | -1.08 mV | 9.70 mV |
+| floating at SAE | 0.73 mV | 6.31 mV |
+
+The second row is a scratch copy of each sample deck with the switch kept closed, so the change comes from the floating bitlines alone. The offsets of the same samples fall to 0.60 of the old ones (correlation 0.93), as if the kickback put gain ahead of the latch. Both bitlines drop by about 0.55 V while SAE is high (fs_hot, no mismatch), as the tail pulls the input pair's sources down through their gate capacitance.
+
+One sample takes 4.2 to 5.4 s of CPU time in ngspice (4.3 to 5.0 s for the old deck, the same samples run in turn on one machine), and 5.4 s of wall time a sample through signoff with one core, beside two other runs.
