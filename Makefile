@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STIMULUS := function access power standby wakeup seqwake
-ARRAY_BLOCKS := core_connection.sp core_start.sp core_save.ctl core_held.ctl split_loads.sp
+ARRAY_BLOCKS := core_connection.sp core_start.sp core_start_awake.sp core_save.ctl core_held.ctl split_loads.sp
 CROSSED_BENCHES := seqwake snm offset saoffset split wakeup
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 

@@ -59,8 +59,8 @@ xwsae sae 0 cparasitic c=10f
 xwwei wei 0 cparasitic c=10f
 xwwlen wlen 0 cparasitic c=3f
 
-* checkerboard with the footer on
-.include $ROOT/build/stim/bounce_nodesets.sp
+* power-up pattern, held for the operating point and released at the start
+.include $ROOT/build/stim/core_start_awake.sp
 
 .option klu
 .control

@@ -37,16 +37,21 @@ vsteps STEPS 0 pwl(0 0
 
 .control
 * footer and clamp by name from the simulated netlist, since the extraction renumbers them
-set source_line_probes = ( `python3 $ROOT/scripts/source_line.py --save xdut.xmacro.xcore run.sp cells.spice` )
-set source_line_sum = `python3 $ROOT/scripts/source_line.py xdut.xmacro.xcore run.sp cells.spice`
+set source_line_probes = ( `python3 $ROOT/scripts/source_line.py xdut.xmacro.xcore run.sp cells.spice` )
 * control block's share: channel current of every control device with a diffusion on VDD
-set control_probes = ( `python3 $ROOT/scripts/source_line.py --save --supply control xdut.xmacro.xcontrol run.sp cells.spice` )
-set control_sum = `python3 $ROOT/scripts/source_line.py --supply control xdut.xmacro.xcontrol run.sp cells.spice`
+set control_probes = ( `python3 $ROOT/scripts/source_line.py --supply control xdut.xmacro.xcontrol run.sp cells.spice` )
 save i(vsupply) v(vdd_source) v(sleep) v(clk) v(xdut.xmacro.xcore.vssc) $source_line_probes $control_probes @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
 .include $ROOT/build/stim/cells_save_budlow.ctl
 tran 1n 1.101m 0 2u uic
-let source_line = $source_line_sum
-let control = $control_sum
+* summed one probe at a time, as ngspice crashes on an expression line of about 1000 characters
+let source_line = 0
+foreach probe $source_line_probes
+  let source_line = source_line + $probe
+end
+let control = 0
+foreach probe $control_probes
+  let control = control + $probe
+end
 * the kit pmos reports its channel current positive from source to drain
 let sequencer = @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
 let vssc = v(xdut.xmacro.xcore.vssc)

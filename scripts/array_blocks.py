@@ -40,13 +40,18 @@ def core_connection():
     return lines
 
 
-def core_start():
-    lines = [header("start state of every cell of the core")]
+def core_start(low_level=CORE_START_LOW, what="start state of every cell of the core in sleep"):
+    lines = [header(what)]
+    high, low = "{vdd}", f"{low_level}"
     for _, _, cell, stored in cells(CORE_PREFIX):
-        high, low = "{vdd}", f"{CORE_START_LOW}"
         true, complement = (high, low) if stored else (low, high)
         lines.append(f".ic v({cell}_q)={true} v({cell}_qb)={complement}")
     return lines
+
+
+def core_start_awake():
+    """Low nodes at ground, for benches that start with the footer on."""
+    return core_start(0, "start state of every cell of the core with the footer on")
 
 
 def core_save():
@@ -100,6 +105,7 @@ def split_loads():
 BLOCKS = {
     "core_connection.sp": core_connection,
     "core_start.sp": core_start,
+    "core_start_awake.sp": core_start_awake,
     "core_save.ctl": core_save,
     "core_held.ctl": core_held,
     "split_loads.sp": split_loads,

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Kit MOS of a netlist that carry the core's source-line current, or a block's supply current.
+"""Current probes of the kit MOS that carry the core's source-line current, or a block's supply current.
 
 The kit's lv MOS reports its channel current positive whichever diffusion the
-netlist names as drain, so each sum counts the current out of the source line
-or out of the supply.
+netlist names as drain, so the probes add up to the current out of the source
+line or out of the supply.
 """
 
 import argparse
@@ -121,13 +121,8 @@ def save_line(found):
     return " ".join(probe(instance, model) for instance, model in found)
 
 
-def sum_line(found):
-    return "+".join(probe(instance, model) for instance, model in found)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/source_line.py")
-    parser.add_argument("--save", action="store_true")
     parser.add_argument("--supply", metavar="CELL")
     parser.add_argument("path")
     parser.add_argument("netlists", nargs="+")
@@ -144,7 +139,7 @@ def main(argv=None):
     except (OSError, NetlistError) as error:
         print(f"source_line: {error}", file=sys.stderr)
         return 1
-    print(save_line(found) if arguments.save else sum_line(found))
+    print(save_line(found))
     return 0
 
 

@@ -4,7 +4,8 @@ import sys
 
 import pytest
 
-BLOCKS = ["core_connection.sp", "core_held.ctl", "core_save.ctl", "core_start.sp", "split_loads.sp"]
+BLOCKS = ["core_connection.sp", "core_held.ctl", "core_save.ctl", "core_start.sp", "core_start_awake.sp",
+          "split_loads.sp"]
 
 
 @pytest.fixture(scope="module")
@@ -39,6 +40,13 @@ def test_start_state_of_every_cell(blocks):
     assert ".ic v(xcore.xr0c1_q)={vdd} v(xcore.xr0c1_qb)=0.3" in lines
     assert ".ic v(xcore.xr1c0_q)={vdd} v(xcore.xr1c0_qb)=0.3" in lines
     assert ".ic v(xcore.xr15c15_q)=0.3 v(xcore.xr15c15_qb)={vdd}" in lines
+
+
+def test_awake_start_state_grounds_the_low_nodes(blocks):
+    lines = blocks["core_start_awake.sp"][1:]
+    assert len(lines) == 256
+    assert lines == [line.replace("=0.3", "=0") for line in blocks["core_start.sp"][1:]]
+    assert ".ic v(xcore.xr0c1_q)={vdd} v(xcore.xr0c1_qb)=0" in lines
 
 
 def test_saves_both_nodes_of_every_cell(blocks):

@@ -22,9 +22,8 @@ def test_schematic_footer_and_clamp():
 def test_extracted_fingers_in_either_direction():
     assert found("source_line_extracted.spice") == [f"{PATH}.x1", f"{PATH}.x2", f"{PATH}.x3"]
     devices = source_line.source_line_devices((CASES / "source_line_extracted.spice").read_text(), PATH)
-    expression = source_line.sum_line(devices)
-    assert expression == (f"@n.{PATH}.x1.nsg13_lv_nmos[ids]+@n.{PATH}.x2.nsg13_lv_nmos[ids]"
-                          f"+@n.{PATH}.x3.nsg13_lv_nmos[ids]")
+    assert source_line.save_line(devices) == (f"@n.{PATH}.x1.nsg13_lv_nmos[ids] @n.{PATH}.x2.nsg13_lv_nmos[ids]"
+                                              f" @n.{PATH}.x3.nsg13_lv_nmos[ids]")
 
 
 def test_cell_pull_downs_are_not_counted():
@@ -32,14 +31,12 @@ def test_cell_pull_downs_are_not_counted():
     assert not any(".xr" in name for name in names)
 
 
-def test_command_line_both_outputs():
+def test_command_line():
     command = [sys.executable, "scripts/source_line.py"]
     netlist = str(CASES / "source_line_schematic.spice")
-    saved = subprocess.run(command + ["--save", PATH, netlist], capture_output=True, text=True, check=True)
+    saved = subprocess.run(command + [PATH, netlist], capture_output=True, text=True, check=True)
     assert saved.stdout.split() == [f"@n.{PATH}.xdriver.xfoot.nsg13_lv_nmos[ids]",
                                     f"@n.{PATH}.xdriver.xclamp.nsg13_lv_nmos[ids]"]
-    summed = subprocess.run(command + [PATH, netlist], capture_output=True, text=True, check=True)
-    assert " " not in summed.stdout.strip()
 
 
 @pytest.mark.parametrize("text, message", [
@@ -67,11 +64,11 @@ def test_supply_devices_of_a_block():
     assert found == [("xdut.xmacro.xcontrol.xfirst.xp1", "sg13_lv_pmos"),
                      ("xdut.xmacro.xcontrol.xsecond.xpa", "sg13_lv_pmos"),
                      ("xdut.xmacro.xcontrol.xpass", "sg13_lv_nmos")]
-    assert source_line.sum_line(found).split("+")[0] == "@n.xdut.xmacro.xcontrol.xfirst.xp1.nsg13_lv_pmos[ids]"
+    assert source_line.save_line(found).split()[0] == "@n.xdut.xmacro.xcontrol.xfirst.xp1.nsg13_lv_pmos[ids]"
 
 
 def test_supply_command_line():
-    result = subprocess.run([sys.executable, "scripts/source_line.py", "--save", "--supply", "control",
+    result = subprocess.run([sys.executable, "scripts/source_line.py", "--supply", "control",
                              "xdut.xcontrol", str(CASES / "supply_control.spice")],
                             capture_output=True, text=True, check=True)
     assert len(result.stdout.split()) == 3

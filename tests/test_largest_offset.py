@@ -1,0 +1,17 @@
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).parent.parent
+
+
+def test_offset_row_holds_the_probes_largest_offset():
+    deck = (ROOT / "benches" / "snm.sp").read_text()
+    held = re.findall(r"^\.param largest_offset=(\S+)", deck, re.MULTILINE)
+    assert len(held) == 1
+    rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
+    row = [row for row in rows if row["name"] == "offset_below_largest"]
+    assert len(row) == 1
+    assert row[0]["figure"] == "offset.offset_mv"
+    assert row[0]["max"] == float(held[0]) * 1000
+    assert "corners" not in row[0]
