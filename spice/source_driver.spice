@@ -9,12 +9,13 @@ xdrvp GATE GATE_N VDD VDD sg13_lv_pmos w=0.5u l=0.3u
 xdrvn GATE GATE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * footer
-* 14 um keeps the bounce of a 16-cell read near 22 mV at ss_cold and leaks about 5 nA at ff_hot
-* drawn as one 0.875 um finger under each column, so that every column's strap lands on its own drain
-* the narrow fingers drive 9 % less than seven of 2 um (narrow-width effect)
-xfoot VSSC GATE VSS VSS sg13_lv_nmos w=14u l=0.13u ng=16
+* 32 um holds the DC bounce of a whole-row read with the drawn wiring near 22 mV at ff_hot, the
+* worst corner, and leaks about 12 nA at the sleep offset at ff_hot; drawn as two 1.0 um gates under
+* each column around a shared source, so that every column's strap lands on its own drains
+xfoot VSSC GATE VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
 
 * sleep clamp
-* 0.3 um draws less than 0.15 um (narrow-width effect) and matches better
+* 0.3 um draws a quarter less than 0.15 um at ff_hot, where the offset is lowest (narrow-width
+* effect), though up to 1.8 times more at the cold corners; it also matches better
 xclamp VSSC VSSC VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends

@@ -1,5 +1,7 @@
 # Footer fingers along the bottom edge of the core
 
+This note records the sixteen-finger footer of 14 um. The footer has since been redrawn as 32 gates of 1.0 um, two under each column, with a Metal2 source rail and the VSS pin beside it (The footer's ground return and the middle tie row).
+
 The source-line footer is drawn as sixteen fingers of 0.875 um by 0.13 um, one under each column, below the substrate tie row of the bottom edge. Each finger is an active island of its own. Its drain sits on the centre line of its column and its source is strapped up to the tie row's VSS rail in Metal1. Every column carries a Metal3 source-line strap down its centre line, tied by a Via1 and Via2 stack to each of the eight Metal1 source-line rails that the row pairs share, and the strap lands on its finger's drain through a stack of its own. The gates are joined by a Metal1 line under the fingers, which runs to the gate buffer. The buffer now sits past the right edge of the array, under the end of the supply strap, which is extended down to it. The diode clamp sits at the left end of the row under column 0, and its drain and gate join the first finger's drain in Metal1.
 
 The previous layout drew the footer as one device of seven 2 um fingers with shared diffusions, about 3.9 um wide, with the clamp beside it and the gate buffer to its left, all under columns 12 to 15. The eight source-line rails reached it only through one Metal2 strap on the right edge of the array, so the cells of column 0 had the full row length of Metal1 between them and the footer. That strap is removed.
@@ -14,7 +16,7 @@ The footer keeps its total width of 14 um and its length of 0.13 um. Its finger 
 | off-current at ff_hot, gate 0 V, drain 0.24 V | 5.9 nA | 5.2 nA |
 | VSSC peak in a read of row 0, schematic core, ss_cold, 20 fF on every bitline | 20.4 mV | 22.2 mV |
 
-The access bench, which gave a read bounce of 17.1 mV at ss_cold on the previous extraction, has not been rerun on the new layout.
+The access bench gave a read bounce of 17.1 mV at ss_cold on the seven-finger extraction. It was not rerun when the sixteen-finger layout was committed. The clean-clone CI run of commit 7993fbf, on the sixteen-finger layout, later gave a read bounce of 17.3 mV and an access time of 3.993 ns at ss_cold (Design review, the rows A1 and F6). Both bounce figures come from the capacitance-only extraction and leave out the resistance of the ground return, which was about 39 ohm.
 
 ## Ties
 
