@@ -6,9 +6,10 @@ source-line bounce of a whole-row read through the drawn ground return
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 
-* the drawn return from the footer's source fingers to the VSS pin, at high metal resistance,
-* computed by the layout script from its own rails and vias; extraction is capacitance only
-rreturn vss_core 0 {return_ohm_high}
+* the drawn source line from the far row to the footer and the return from the footer to the VSS pin,
+* at high metal resistance, computed by the layout script from its own rails and vias; extraction is
+* capacitance only, so both carry the whole row's current in one resistor at the VSS pin
+rreturn vss_core 0 {return_ohm_high + return_vssc_ohm_high}
 
 * precharge off at 1 ns and back on at 4.6 ns, wordline enable from 1.2 to 4.2 ns, 100 ps edges
 vpre pre_s 0 pwl(0 0 1n 0 1.1n {vdd} 4.6n {vdd} 4.7n 0)
@@ -62,7 +63,10 @@ xwwlen wlen 0 cparasitic c=3f
 * power-up pattern, held for the operating point and released at the start
 .include $ROOT/build/stim/core_start_awake.sp
 
-.option klu
+* with the drawn core of the 32 um footer, every start from the held operating point at ss_cold stopped at
+* its first time step (trouble at vdd#branch); 1 Tohm from every node to ground mends it and carries
+* about a picoampere a node against the milliamperes of the read
+.option klu rshunt=1e12
 .control
 save v(xcore.vssc) v(wl15) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 tran 10p 6n 0 20p

@@ -4,7 +4,8 @@
 xinp GATE_N SLP_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xinn1 GATE_N SLP_N STACK VSS sg13_lv_nmos w=0.15u l=0.13u
 xinn2 STACK SLP_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* long driver pull-up, leaks 0.2 nA at ff_hot and still turns the footer on within 0.4 ns at ss_cold
+* long driver pull-up, leaks 0.2 nA at ff_hot; the 32 um footer gate reaches 90 % of VDD 2.7 ns after
+* SLP_N rises at ss_cold, well inside the wake-up budget
 xdrvp GATE GATE_N VDD VDD sg13_lv_pmos w=0.5u l=0.3u
 xdrvn GATE GATE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
