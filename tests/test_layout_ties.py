@@ -107,3 +107,13 @@ def test_missing_layout_fails(tmp_path):
     run = subprocess.run([KLAYOUT_PYTHON, str(ROOT / "layout" / "ties.py"), str(tmp_path / "absent.gds")],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_drawn_core_within_the_latch_up_distance():
+    # stands in for the kit deck's LU.b, which passes a strip that touches a tie anywhere
+    gds = ROOT / "build" / "layout" / "core.gds"
+    assert gds.is_file(), "build/layout/core.gds is missing; make layout draws it"
+    run = subprocess.run([KLAYOUT_PYTHON, str(ROOT / "layout" / "ties.py"), str(gds)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    worst = [float(match.group(2)) for match in map(LINE.match, run.stdout.splitlines()) if match]
+    assert len(worst) == 2 and max(worst) < 20
