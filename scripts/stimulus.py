@@ -8,6 +8,7 @@ Inputs change exactly when CLK falls, as the pins allow.
 """
 import argparse
 import pathlib
+import random
 
 PERIOD_NS = 50.0
 WORDS = 16
@@ -230,6 +231,42 @@ def wakeup(sleep_ms=5.0):
     return program
 
 
+def sequence(accesses=64, seed=1931):
+    """Seeded random writes, reads and idle cycles over all rows, each read checked against the last write."""
+    program = Program()
+    reset_and_wake(program)
+    generator = random.Random(seed)
+    stored = {}
+    read = set()
+    steps = 0
+    while steps < accesses or len(read) < WORDS:
+        fresh = [row for row in range(WORDS) if row not in stored]
+        unread = [row for row in sorted(stored) if row not in read]
+        draw = generator.random()
+        if steps >= accesses and not fresh:
+            row = unread[0]
+            program.cycle(ce=1, address=row, kind="read", data=stored[row])
+            read.add(row)
+        elif draw < 0.1:
+            program.cycle()
+            continue
+        elif fresh and (not stored or draw < 0.4):
+            row = generator.choice(fresh)
+            stored[row] = generator.getrandbits(BITS)
+            program.cycle(ce=1, we=1, address=row, data=stored[row], kind="write")
+        elif draw < 0.55:
+            row = generator.choice(sorted(stored))
+            stored[row] = generator.getrandbits(BITS)
+            program.cycle(ce=1, we=1, address=row, data=stored[row], kind="write")
+        else:
+            row = generator.choice(sorted(stored))
+            program.cycle(ce=1, address=row, kind="read", data=stored[row])
+            read.add(row)
+        steps += 1
+    program.cycle()
+    return program
+
+
 def power_up_pattern(prefix):
     """(cell, stored) for every cell: the inverse checkerboard that write_start sets."""
     for row in range(WORDS):
@@ -288,7 +325,8 @@ def write_cell_check(folder, program, mark):
     (folder / "cells_check_budlow.ctl").write_text("\n".join([header] + checks) + "\n")
 
 
-PROGRAMS = {"wakeup": wakeup, "seqwake": seqwake, "function": function, "access": access, "power": power, "standby": standby}
+PROGRAMS = {"wakeup": wakeup, "seqwake": seqwake, "function": function, "access": access, "power": power, "standby": standby,
+            "sequence": sequence}
 
 
 def main():

@@ -21,4 +21,10 @@ xwen2 FOOT WEI VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * cross-coupled keepers
 xkbl BL BLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xkblb BLB BL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* estimated wire loads
+* data inverter output to the far write pull-down, about 4 um
+xwdb DB VSS cparasitic c=0.4f
+* shared write foot between both pull-downs and the enable stack
+xwwrite WRITE VSS cparasitic c=0.4f
 .ends

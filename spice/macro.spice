@@ -34,4 +34,6 @@ xsae SAE VSS cparasitic c=10f
 xwei WEI VSS cparasitic c=10f
 xwlen WLEN VSS cparasitic c=3f
 xslp SLP_N VSS cparasitic c=5f
+* enable from the sleep control to the clock gate, about 20 um
+xacc ACC_EN VSS cparasitic c=2f
 .ends

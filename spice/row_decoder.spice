@@ -96,4 +96,45 @@ xdrv12 WL_N12 WL12 VDD VSS row_decoder_driver
 xdrv13 WL_N13 WL13 VDD VSS row_decoder_driver
 xdrv14 WL_N14 WL14 VDD VSS row_decoder_driver
 xdrv15 WL_N15 WL15 VDD VSS row_decoder_driver
+
+* estimated wire loads
+* predecoded lines along the 16 select gates, the height of the array (about 38 um)
+xwtrue0 TRUE0 VSS cparasitic c=4f
+xwcomp0 COMP0 VSS cparasitic c=4f
+xwtrue1 TRUE1 VSS cparasitic c=4f
+xwcomp1 COMP1 VSS cparasitic c=4f
+xwtrue2 TRUE2 VSS cparasitic c=4f
+xwcomp2 COMP2 VSS cparasitic c=4f
+xwtrue3 TRUE3 VSS cparasitic c=4f
+xwcomp3 COMP3 VSS cparasitic c=4f
+* address inverters and line driver inputs, local
+xwan0 AN0 VSS cparasitic c=0.5f
+xwtrue_n0 TRUE_N0 VSS cparasitic c=0.3f
+xwcomp_n0 COMP_N0 VSS cparasitic c=0.3f
+xwan1 AN1 VSS cparasitic c=0.5f
+xwtrue_n1 TRUE_N1 VSS cparasitic c=0.3f
+xwcomp_n1 COMP_N1 VSS cparasitic c=0.3f
+xwan2 AN2 VSS cparasitic c=0.5f
+xwtrue_n2 TRUE_N2 VSS cparasitic c=0.3f
+xwcomp_n2 COMP_N2 VSS cparasitic c=0.3f
+xwan3 AN3 VSS cparasitic c=0.5f
+xwtrue_n3 TRUE_N3 VSS cparasitic c=0.3f
+xwcomp_n3 COMP_N3 VSS cparasitic c=0.3f
+* select gate to its wordline driver, in the row pitch
+xwwl_n0 WL_N0 VSS cparasitic c=0.3f
+xwwl_n1 WL_N1 VSS cparasitic c=0.3f
+xwwl_n2 WL_N2 VSS cparasitic c=0.3f
+xwwl_n3 WL_N3 VSS cparasitic c=0.3f
+xwwl_n4 WL_N4 VSS cparasitic c=0.3f
+xwwl_n5 WL_N5 VSS cparasitic c=0.3f
+xwwl_n6 WL_N6 VSS cparasitic c=0.3f
+xwwl_n7 WL_N7 VSS cparasitic c=0.3f
+xwwl_n8 WL_N8 VSS cparasitic c=0.3f
+xwwl_n9 WL_N9 VSS cparasitic c=0.3f
+xwwl_n10 WL_N10 VSS cparasitic c=0.3f
+xwwl_n11 WL_N11 VSS cparasitic c=0.3f
+xwwl_n12 WL_N12 VSS cparasitic c=0.3f
+xwwl_n13 WL_N13 VSS cparasitic c=0.3f
+xwwl_n14 WL_N14 VSS cparasitic c=0.3f
+xwwl_n15 WL_N15 VSS cparasitic c=0.3f
 .ends

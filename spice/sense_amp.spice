@@ -64,4 +64,26 @@ xfp1 FUP RST VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xfp2 Q QB FUP VDD sg13_lv_pmos w=0.15u l=0.5u
 xfn1 Q QB FDOWN VSS sg13_lv_nmos w=0.15u l=0.13u
 xfn2 FDOWN SETB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* estimated wire loads, equal on each side of the pair for a mirrored layout
+* preamplifier outputs to the latch pair gates, about 4 um each
+xwd1 D1 VSS cparasitic c=0.6f
+xwd2 D2 VSS cparasitic c=0.6f
+* tail and foot, short diffusion straps between wide devices
+xwtail TAIL VSS cparasitic c=0.4f
+xwfoot FOOT VSS cparasitic c=0.3f
+* latch head rail across both 4 um pair devices
+xwlt LT VSS cparasitic c=0.8f
+xwx1 X1 VSS cparasitic c=0.3f
+xwx2 X2 VSS cparasitic c=0.3f
+* latch nodes with their cross-coupling and the clear and output gates, about 6 um each
+xwp1 P1 VSS cparasitic c=0.8f
+xwp2 P2 VSS cparasitic c=0.8f
+* enable to the head and both clear gates
+xwsaen SAE_N VSS cparasitic c=0.6f
+* output stage, local
+xwsetb SETB VSS cparasitic c=0.5f
+xwrstn RSTN VSS cparasitic c=0.4f
+xwrst RST VSS cparasitic c=0.5f
+xwqb QB VSS cparasitic c=0.3f
 .ends

@@ -75,4 +75,16 @@ xrstp1 SEQ_RST_N DELAY_N RP1 VDD sg13_lv_pmos w=0.5u l=0.2u
 xrstp2 RP1 HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.2u
 xrstn1 SEQ_RST_N HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xrstn2 SEQ_RST_N DELAY_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* estimated wire loads
+* latch nodes, local
+xwlatch_n LATCH_N VSS cparasitic c=0.5f
+* latch output to the footer enable and the wide switch gate
+xwlatch LATCH VSS cparasitic c=1.0f
+* isolation and reset release, local
+xwacc_n ACC_N VSS cparasitic c=0.3f
+xwready_n READY_N VSS cparasitic c=0.3f
+xwhold HOLD VSS cparasitic c=0.5f
+xwdelay DELAY VSS cparasitic c=0.3f
+xwdelay_n DELAY_N VSS cparasitic c=0.3f
 .ends
