@@ -22,7 +22,7 @@ xhead LT SAE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 * latch
 * the PMOS pair turns on while D1 and D2 are still above the triode edge of the preamplifier,
 * so the latch is isolated from the input pair until the preamplifier has gained;
-* it weighs about 1.5 times an input step at the hot corners, hence its area
+* it weighs 1.3 to 1.8 times an input step over the corners (note on the offset variance), hence its area
 xgp1 X1 D1 LT VDD sg13_lv_pmos w=4.0u l=0.25u
 xgp2 X2 D2 LT VDD sg13_lv_pmos w=4.0u l=0.25u
 xlp1 P1 P2 X1 VDD sg13_lv_pmos w=2.0u l=0.13u

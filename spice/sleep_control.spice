@@ -1,8 +1,8 @@
 .subckt sleep_control SLEEP RST_N SLEEP_ACK ACC_EN_SEQ READY_SEQ SLP_N ACC_EN READY SEQ_RST_N VDD_SEQ VDD VSS
 * sleep latch, always on
-* LATCH_N = not(((SLEEP_ACK and SEQ_RST_N) or LATCH) and SLEEP and RST_N). A low SLEEP or
-* RST_N clears the latch and wins over SLEEP_ACK. SLEEP_ACK counts only while the sequencer
-* is out of reset, so its outputs can't set the latch while VDD_SEQ ramps.
+* latch_n = not(((sleep_ack and seq_rst_n) or latch) and sleep and rst_n): a low sleep or rst_n
+* clears it and wins over sleep_ack, which counts only once the sequencer is out of reset, so
+* the sequencer's outputs can't set the latch while vdd_seq ramps
 xlsetn LATCH_N SLEEP_ACK LS0 VSS sg13_lv_nmos w=0.3u l=0.13u
 xlenn LS0 SEQ_RST_N LS1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xlholdn LATCH_N LATCH LS1 VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -34,8 +34,8 @@ xsw VDD_SEQ LATCH VDD VDD sg13_lv_pmos w=6u l=0.4u ng=2
 xdecap VDD_SEQ VSS cap_cmim w=20u l=20u
 
 * isolation
-* The enable pull-down is a stack of two in series with the sequencer's input, and the
-* enable pull-up is in parallel with it, so a floating input draws no crowbar in sleep.
+* the enable pull-down is a stack of two in series with the sequencer's input and the enable
+* pull-up is in parallel with it, so a floating input draws no crowbar in sleep
 xaccp1 ACC_N ACC_EN_SEQ VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xaccp2 ACC_N SLP_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xaccn1 ACC_N ACC_EN_SEQ AN1 VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -53,7 +53,7 @@ xrdyop READY READY_N VDD VDD sg13_lv_pmos w=0.5u l=0.4u
 xrdyon READY READY_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * reset release
-* HOLD = not(SLP_N and RST_N) asserts the reset at once
+* hold = not(slp_n and rst_n), asserts the reset at once
 xholdp1 HOLD SLP_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xholdp2 HOLD RST_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xholdn1 HOLD RST_N HN1 VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -61,8 +61,8 @@ xholdn2 HN1 SLP_N HN2 VSS sg13_lv_nmos w=0.3u l=0.13u
 xholdn3 HN2 SLP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * release delay
-* A long weak pull-up charges a gate capacitor, so the release follows HOLD's fall by a
-* delay that tracks the PMOS switch and outlasts the VDD_SEQ ramp. The reset edge is fast.
+* a long weak pull-up charges a gate capacitor, so the release follows the fall of hold by a
+* delay that tracks the pmos switch and outlasts the vdd_seq ramp, while the reset edge is fast
 xdlyp DELAY HOLD VDD VDD sg13_lv_pmos w=0.15u l=4u
 xdlyn DELAY HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdlyc VSS DELAY VSS VSS sg13_lv_nmos w=1.5u l=1.5u
@@ -70,7 +70,7 @@ xdlbp DELAY_N DELAY VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xdlbn1 DELAY_N DELAY DN1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xdlbn2 DN1 DELAY VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* SEQ_RST_N = not(HOLD or DELAY_N)
+* seq_rst_n = not(hold or delay_n)
 xrstp1 SEQ_RST_N DELAY_N RP1 VDD sg13_lv_pmos w=0.5u l=0.2u
 xrstp2 RP1 HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.2u
 xrstn1 SEQ_RST_N HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
