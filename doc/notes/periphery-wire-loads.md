@@ -19,3 +19,16 @@ The blocks that stay schematic (sense_amp, column_driver, control, row_decoder a
 | sleep_control | LATCH_N, ACC_N, READY_N, HOLD, DELAY, DELAY_N | 0.3 to 0.5 fF | local |
 
 The sense amplifier's loads are equal on the two sides of the pair, as its layout is to be mirrored, so they add no systematic offset.
+
+## Effect on timing
+
+The access bench at ss_cold and the split bench at sf_cold, with `signoff sim signoff/budlow.toml BENCH --corner NAME`:
+
+| Netlist | Access time, ss_cold | Split at SAE, sf_cold | SAE delay, sf_cold |
+|---|---|---|---|
+| before the stacked control pull-ups, no wire loads (CI of 592d9f6) | 3.993 ns | 461 mV | |
+| stacked control pull-ups, no wire loads | 4.017 ns | | |
+| stacked pull-ups, wire loads in the decoder only | 4.017 ns | | |
+| stacked pull-ups, every wire load | 4.336 ns | 450 mV | 2.018 ns |
+
+The runs without some of the loads used copies of the netlists under build/. The decoder's loads cost nothing measurable, since the wordline path is set by the wordline drivers. The remaining 0.32 ns comes from the loads in the control block and the columns: the delay stages of the sense chain are sized by their gate loads (0.5 um), and a wire load on SENSE1, SENSE and PULSE slows them in proportion. The split at SAE is still 7.5 times the 60 mV bound, so the sense chain's gate loads can be cut to take the delay back. That was not done here, because it would have changed the netlists under the sequence runs. The access time stays within the specification's 5 ns, above the 3.5 ns design target.

@@ -21,7 +21,7 @@ benches/readback.sp holds one column with its sense amplifier and 16 cells, the 
 
 The wire loads do not remove the stop: the deck stops with and without them. It stops at the first access after two idle cycles, not while the sense amplifiers resolve, and the KLU runs print a singular matrix at a node that changes from run to run (a bitline of a load column, a stack midpoint of the delay chain, an internal gate node of a PMOS) with the rppd input resistors warning of voltages beyond their model range. These are the signs of a Newton solve that has left the solution far behind.
 
-The accepted time points before the stop are 136.5, 145.0 and 150.0 ns: an 8.5 ns step and a 5 ns step that ends exactly on the CLK edge. ngspice then tries a 10 ps step into the edge, fails, and cuts the step by eight down to 1.25e-20 s without converging. A step that small cannot fail from a consistent starting point, so every retry starts from somewhere other than the last accepted solution. This agrees with the reading given in the note Function run at a trtol lowered by the co-simulated sequencer (the OSDI devices start each retry from the last Newton iterate), which still has not been confirmed in the ngspice sources on this machine. The trigger is a long step that ends at a fast edge, and the cause inside the simulator was not found.
+The accepted time points before the stop are 136.5, 145.0 and 150.0 ns: an 8.5 ns step and a 5 ns step that ends exactly on the CLK edge. ngspice then tries a 10 ps step into the edge, fails, and cuts the step by eight down to 1.25e-20 s without converging. From the last accepted solution a step that small should converge within a few iterations, so the retries appear to start from somewhere else. This agrees with the reading given in the note Function run at a trtol lowered by the co-simulated sequencer (the OSDI devices start each retry from the last Newton iterate), which still has not been confirmed in the ngspice sources on this machine. The trigger is a long step that ends at a fast edge, and the cause inside the simulator was not found.
 
 ## Fix
 
@@ -31,7 +31,9 @@ The deck now carries a zero-valued pulse source whose corners fall 2, 1, 0.5 and
 
 benches/sequence.sp runs the macro with the sequencer in co-simulation and the function bench's harness and settings, without the sleep and without the breakpoints above, through the program 'sequence' of scripts/stimulus.py: 38 writes and 29 reads (67 accesses) and idle cycles over all 16 rows, drawn with random.Random(1931), each row written before it is read. measure.function checks every read against the last write to its row.
 
-| Corner | Result | Bits checked | Bit errors | CPU |
-|---|---|---|---|---|
-| ss_cold | | | | |
-| sf_cold | | | | |
+| Corner | Result | Bits checked | Bit errors | Unaddressed wordline peak | Iterations | CPU |
+|---|---|---|---|---|---|---|
+| ss_cold | runs through | 464 | 0 | 25.7 mV | 72,794 | 29.9 min |
+| sf_cold | runs through | 464 | 0 | 29.4 mV | 72,754 | 28.2 min |
+
+Both runs were made with `signoff sim signoff/sweeps/corners.toml sequence --corner NAME` on the netlists with the stacked control pull-ups and the wire loads, two at a time. Neither stopped, which shows only that this sequence passes at these settings, not that a stop is impossible.
