@@ -26,7 +26,7 @@ The access bench at ss_cold and the split bench at sf_cold, with `signoff sim si
 
 | Netlist | Access time, ss_cold | Split at SAE, sf_cold | SAE delay, sf_cold |
 |---|---|---|---|
-| before the stacked control pull-ups, no wire loads (CI of 592d9f6) | 3.993 ns | 461 mV | |
+| before the stacked control pull-ups, no wire loads (CI of 7993fbf, as the README gives) | 3.993 ns | 461 mV | |
 | stacked control pull-ups, no wire loads | 4.017 ns | | |
 | stacked pull-ups, wire loads in the decoder only | 4.017 ns | | |
 | stacked pull-ups, every wire load | 4.336 ns | 450 mV | 2.018 ns |
