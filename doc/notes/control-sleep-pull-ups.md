@@ -25,7 +25,7 @@ The control block alone in its sleep state (benches/control_sleep.sp: CLK, CE, W
 | ff_hot | 21.04 nA | 14.45 nA |
 | tt | 0.70 nA | 0.64 nA |
 
-The saving is 6.6 nA at ff_hot, about half of the 13 nA that the five pull-ups drew, because a stack of two still leaks about a quarter of a single device of the same width. The estimated wire loads add no DC current and leave these figures unchanged. The deck is run with a configuration that includes signoff/budlow.toml and adds it as a bench.
+The saving is 6.6 nA at ff_hot, about half of the 13 nA that the five pull-ups drew, because a stack of two still leaks about a quarter of a single device of the same width. The estimated wire loads add no DC current and leave these figures unchanged. The deck is run with `signoff sim signoff/sweeps/studies.toml control_sleep --corner NAME`.
 
 ## Timing
 

@@ -4,7 +4,7 @@ A function run at ss_cold that wrote rows 2, 5, 10 and 13 and read them back had
 
 ## Minimal deck
 
-benches/readback.sp holds one column with its sense amplifier and 16 cells, the control block and the row decoder as in the split bench, and the other 15 columns with their cells on the four accessed rows, so that every sense amplifier resolves as in the macro. It runs two idle cycles, writes 1, 0, 1 and 0 to rows 2, 5, 10 and 13, reads them back, and checks Q and the written cells. The period is 50 ns and the inputs change when CLK falls, as in the function bench, with the supply through the package network of the macro benches and the function bench's solver settings: reltol 1e-3, trtol 2 (the value that xtrtol gives the function bench), KLU, Gear and a 10 ns maximum step. The deck is run with `signoff sim` through a configuration that includes signoff/budlow.toml and adds it as a bench, and each run took between 20 s (a stop) and about 2 minutes (a whole run) of CPU. The variants below were scratch copies of the deck under build/.
+benches/readback.sp holds one column with its sense amplifier and 16 cells, the control block and the row decoder as in the split bench, and the other 15 columns with their cells on the four accessed rows, so that every sense amplifier resolves as in the macro. It runs two idle cycles, writes 1, 0, 1 and 0 to rows 2, 5, 10 and 13, reads them back, and checks Q and the written cells. The period is 50 ns and the inputs change when CLK falls, as in the function bench, with the supply through the package network of the macro benches and the function bench's solver settings: reltol 1e-3, trtol 2 (the value that xtrtol gives the function bench), KLU, Gear and a 10 ns maximum step. The deck is run with `signoff sim signoff/sweeps/studies.toml readback --corner NAME`, and each run took between 20 s (a stop) and about 2 minutes (a whole run) of CPU. The variants below were scratch copies of the deck under build/.
 
 | Netlist and deck | Corner | Result |
 |---|---|---|
