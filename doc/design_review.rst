@@ -61,10 +61,13 @@ row names another run.
    * - R4
      - Probe cells on the core's own source line lift it during the sweep.
      - serious
-     - The probes sit on their own source node.
-     - snm bench prints the core's VSSC at the start, trip point and end of the
-       sweep.
-     - passes: the three values differ by at most 0.0008 mV in all 300 snm runs
+     - The probes sit on their own source node, held by a bench source at the
+       largest offset. The core has left the snm deck (note SNM bench without
+       the core), so no probe current can reach its source line. Each
+       corner's own offset is judged against the probes' offset by the row
+       offset_below_largest on the offset bench.
+     - The snm deck holds no core. offset_below_largest at every corner.
+     - {R4}
    * - R5
      - Seven powered kit flip-flops add 100 to 145 nA at ff_hot, which no run
        counts.
@@ -100,12 +103,10 @@ row names another run.
      - The benches at the plan's CPU limits miss the 30-minute CI target.
      - serious
      - One snm or saoffset sample at most 5 s, the macro bench at most 10
-       minutes.
-     - CI prints its run time.
-     - not met (pending): CI took 1837 s; one function run 1098 to 1136 s,
-       power 13.1 minutes, access 7.0, standby 6.8, wake-up 3.8 and each
-       seqwake corner about 3.5; an snm sample about 13.6 s and a saoffset
-       sample about 5.1 s, with every core busy
+       minutes. The snm deck no longer holds the core, and the power program
+       is shorter.
+     - CI prints its run time and the CPU minutes of each bench's runs.
+     - {R8}
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -253,3 +254,127 @@ row names another run.
        bench takes its READY margin and wake time the same way.
      - wakeup and macro benches
      - passes: wake-up 2.871 ns at ss_cold, READY margin from one measure
+   * - F14
+     - The footer's ground return was as resistive as the footer: 16 finger
+       sources on a 0.20 um Metal1 rail 64 um long, one via stack at its end
+       and a 40 um Metal3 strap to the VSS pin, about 39 ohm (65 ohm high)
+       beside the footer's 65 ohm at ss_cold. A whole-row read bounced VSSC by
+       47 to 55 mV with the wiring, against read SNM probes held at 30 mV.
+     - serious
+     - Metal2 over the footer's source rail with via arrays at every finger,
+       four cuts at every strap crossing, the VSS pin beside the footer, and a
+       footer of 32 um in 32 gates (note The footer's ground return and the
+       middle tie row). layout/core.py computes the return and the source
+       line's resistance from its own rails and vias: 0.935 and 0.760 ohm
+       typical, 1.206 and 1.342 ohm high, 2.55 ohm in all against a tenth of
+       the footer's 27.4 ohm at ss_cold.
+     - The bounce bench: extracted core, a whole row read through the
+       columns' own precharge and the decoder's own driver, both high
+       resistances at the core's VSS pin, quitting unless all 16 pairs split
+       by 100 mV. The project's row read_bounce, at most 30 mV at every
+       corner. The layout fault, remade on the repaired script.
+     - {F14}
+   * - F15
+     - The power bench checked no function, and its window was typed by hand.
+     - serious
+     - The power bench writes Q and CLK, and measure.power runs the read check
+       of measure.function over its program and averages the power over the
+       window between the program's two marks. The program has one warm-up
+       pair and WAKE = 0, so the run is 0.855 us long instead of 1.1 us.
+     - The project's rows power_function (at most 0 bit errors) and
+       power_function_coverage (80 bits, the program's five reads) at tt.
+     - {F15}
+   * - F16
+     - The periphery drew two thirds of the standby current, and five control
+       drivers whose outputs sit low in sleep had single minimum-length
+       pull-ups, about 13 nA at ff_hot.
+     - serious
+     - xstart, xpulseb, xlate1, xpre and xpred take stacked pull-ups, wider so
+       their edges keep their speed (note Single pull-ups of the control
+       drivers that sit low in sleep). The control block alone fell from 21.0
+       to 14.5 nA at ff_hot. The sleep header of the periphery for the 80 nA
+       stretch is later work.
+     - The standby bench prints the control block's share (i_control_na, the
+       channel current of every control device with a diffusion on VDD) and
+       the whole macro's reduction (macro_reduction, supply current awake and
+       idle over the same in sleep) beside the array's.
+     - {F16}
+   * - F17
+     - The wake-up guard passed a source line a third of the way up, and the
+       READY margin took READY's last rise.
+     - moderate
+     - The wake-up bench extrapolates VSSC's settled value from three samples
+       1 ms apart and quits where the release finds it below 95 % of that
+       (benches/settled.ctl, tested in ngspice). The macro bench takes READY's
+       first rise after the release.
+     - wakeup and macro benches; pytest of the guard
+     - {F17}
+   * - F18
+     - core_leakage printed settle_mv and checked nothing.
+     - moderate
+     - It quits where the source line moved by more than 1 mV over its last
+       two windows, or where fewer than 256 cells hold their data (note Core
+       leakage bench without guards).
+     - core_leakage bench, in signoff/core.toml
+     - {F18}
+   * - F19
+     - The 256-cell blocks of four decks were typed in by hand.
+     - minor
+     - scripts/array_blocks.py writes them beside the start states into
+       build/stim from the stimulus program's power-up pattern.
+     - pytest of the generator
+     - {F19}
+   * - F20
+     - saoffset held its bitlines from sources, so the input pair's kickback
+       was left out.
+     - minor
+     - The bitlines are released 0.1 ns before SAE and float on the
+       column's capacitance (the edge column's 5.24 fF of wire and 16 cells)
+       while SAE is high (note Sense amplifier offset with floating
+       bitlines).
+     - saoffset row at every corner
+     - {F20}
+   * - F21
+     - The 10 mV design target was claimed from 30 samples.
+     - minor
+     - The README gives the sample figure, and make corners records 200
+       samples at fs_hot and ff_hot.
+     - doc/records.md
+     - {F21}
+   * - F22
+     - The kit deck's LU.b test passes any strip that touches a tie, and the
+       worst N+ lay 19.80 um and the worst P+ 18.87 um from a tie.
+     - minor
+     - A tie row across the middle of the array. layout/ties.py measures the
+       worst distances on the GDS.
+     - pytest runs layout/ties.py on the drawn core; signoff/pending keeps a
+       'tool:' row while the kit deck can't check it
+     - {F22}
+   * - F23
+     - Q's cross-coupling wire was straight and QB's jogged, 0.79 against
+       0.87 fF.
+     - minor
+     - Q gets a stub that climbs as high as QB's route.
+     - LVS and the function rows
+     - {F23}
+   * - F24
+     - Stale figures and statements in notes and comments, usage summaries
+       at the head of the measurement and script files.
+     - minor
+     - Restated from the runs named in each note, and trimmed.
+     - reading
+     - {F24}
+   * - F25
+     - The time-step stops were not gone, and the schematic blocks had no
+       wire loads on their internal nodes.
+     - serious
+     - Estimated wire loads on the internal nodes of every schematic block
+       (note Estimated wire loads of the schematic blocks). A minimal deck
+       (benches/readback.sp) stops at ss_cold and tt with and without them,
+       where a long time step ends exactly on a CLK edge. Breakpoints 2, 1,
+       0.5 and 0.25 ns before every rising CLK edge mend it there, and every
+       macro-level bench now has them (note Time step too small at the first
+       access after idle cycles). The cause inside ngspice is not found.
+     - a seeded random sequence of 67 accesses over all rows at ss_cold and
+       sf_cold in make corners (doc/records.md)
+     - {F25}

@@ -11,7 +11,8 @@ RAMP = 50e-9
 @pytest.mark.parametrize("name", ["function", "standby", "wakeup"])
 def test_every_edge_keeps_its_width(tmp_path, name):
     subprocess.run([sys.executable, "scripts/stimulus.py", "--out", str(tmp_path), name], check=True)
-    lines = (tmp_path / f"{name}_sources.sp").read_text().splitlines()[1:]
+    lines = [line for line in (tmp_path / f"{name}_sources.sp").read_text().splitlines()[1:]
+             if line.startswith("vsource_")]
     assert len(lines) == 29
     for line in lines:
         times = [float(value) for value in re.findall(r"([0-9.]+e[-+][0-9]+) \{", line)]
@@ -73,3 +74,21 @@ def test_standby_program_has_no_access(tmp_path):
     subprocess.run([sys.executable, "scripts/stimulus.py", "--out", str(tmp_path), "standby"], check=True)
     kinds = [line.split()[0] for line in (tmp_path / "standby.ops").read_text().splitlines()[1:]]
     assert kinds == ["awake", "request", "sleep", "clocked", "end", "end"]
+
+
+@pytest.mark.parametrize("name", ["function", "access", "sequence"])
+def test_breakpoints_lead_every_rising_clock_edge(tmp_path, name):
+    subprocess.run([sys.executable, "scripts/stimulus.py", "--out", str(tmp_path), name], check=True)
+    lines = (tmp_path / f"{name}_sources.sp").read_text().splitlines()
+    clock = next(line for line in lines if line.startswith("vsource_clk "))
+    corners = re.findall(r"([0-9.]+e[-+][0-9]+) \{vdd\*([01])\}", clock)
+    # a rising edge leaves 0 at its first corner
+    rises = [float(time) for (time, level), (_, following) in zip(corners, corners[1:]) if level == "0" and following == "1"]
+    edges = next(line for line in lines if line.startswith("vedges "))
+    points = [float(time) for time in re.findall(r"([0-9.]+e[-+][0-9]+) 0", edges)]
+    assert len(rises) > 10
+    assert len(points) == 4 * len(rises)
+    for index, rise in enumerate(rises):
+        leads = [rise - point for point in points[4 * index:4 * index + 4]]
+        assert leads == pytest.approx([2e-9, 1e-9, 0.5e-9, 0.25e-9], abs=1e-13)
+    assert all(later > earlier for earlier, later in zip(points, points[1:]))

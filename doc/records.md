@@ -65,7 +65,7 @@ The hold SNM probes are held at 367 mV at every corner. The figure comes from tw
 
 ## Mismatch runs
 
-`make corners` runs the rows of signoff/sweeps/corners.toml whose names end in _mismatch, with `signoff run --only spec`: the function sequence at tt with 5 samples (function_mismatch) and the standby bench at ff_hot with 30 samples (standby_mismatch, standby_reduction_mismatch). Both were run on the drawn core with footer fingers along the edge, on a machine shared with other runs.
+`make corners` runs the rows of signoff/sweeps/corners.toml whose names end in _mismatch, with `signoff run --only spec`: the function sequence at tt with 5 samples (function_mismatch), the standby bench at ff_hot with 30 samples (standby_mismatch, standby_reduction_mismatch), the sense amplifier offset with 200 samples at fs_hot and ff_hot (sa_offset_sigma_mismatch), and a seeded random sequence of accesses at ss_cold and sf_cold without mismatch (sequence_mismatch). The function and standby runs below were made on the drawn core with its 14 um footer, before the control block's stacked pull-ups and the wire loads of the schematic blocks.
 
 ### Function sequence at tt, 5 samples
 
@@ -112,3 +112,18 @@ Every sample holds all 256 bits through the awake, sleep and clocked windows and
 The third run (`make corners` of 2026-12-21 02:59, build/signoff/budlow_corners, the benches of commit 7993fbf, with the breakpoints and KLU) ran all 30 samples through without a stop and passed both rows. Each sample gave the same figures as the table above to the printed digits: 118.2 nA (sample 3) to 134.8 nA (sample 17), a reduction of 10.53 (sample 17) to 14.38 (sample 3), an offset of 204.6 to 279.4 mV, no cell lost, 249 to 255 cells in the inverse checkerboard, and less than 0.1 nA between the current with CLK at 20 MHz and with CLK stopped. One sample took 422 to 517 s of wall time, beside up to seven other runs.
 
 The whole command, with the five function samples beside it, took 2,680 s on eight cores and about 340 minutes of CPU, and signoff passed its three rows.
+
+### Sense amplifier offset, 200 samples at fs_hot and ff_hot
+
+`signoff run signoff/sweeps/corners.toml --only spec --items sa_offset_sigma_mismatch` (build/corners_sa), the saoffset bench with floating bitlines and the sense amplifier with its wire loads, as in commit db92ae8. 400 samples took 28.1 minutes of CPU, 4.2 s a sample, three at a time.
+
+| Corner | Samples | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|---|
+| fs_hot | 200 | 0.86 mV | 5.86 mV | -17.19 mV | 15.31 mV |
+| ff_hot | 200 | 0.81 mV | 5.77 mV | -17.81 mV | 15.31 mV |
+
+The row passed. With 200 samples the 95 % interval of the true sigma is about 0.90 to 1.11 times the sample figure, 5.3 to 6.5 mV at fs_hot, inside the 10 mV design target and the specification's 15 mV. A bisection step is 0.625 mV, so each sample is quantized to it.
+
+### Seeded random sequence at ss_cold and sf_cold
+
+{SEQUENCE}

@@ -25,15 +25,17 @@ The accepted time points before the stop are 136.5, 145.0 and 150.0 ns: an 8.5 n
 
 ## Fix
 
-The deck now carries a zero-valued pulse source whose corners fall 2, 1, 0.5 and 0.25 ns before every rising CLK edge. Each corner is a breakpoint, so the time step shrinks before every edge instead of ending a long step on it. The runs that stopped then ran through with every read right, at ss_cold with and without the wire loads and at tt. This is a change of the bench's time points, not of a tolerance, but a passing case proves no fix, so the function bench keeps its settings until the same breakpoints have been tried there.
+The deck now carries a zero-valued pulse source whose corners fall 2, 1, 0.5 and 0.25 ns before every rising CLK edge. Each corner is a breakpoint, so the time step shrinks before every edge instead of ending a long step on it. The runs that stopped then ran through with every read right, at ss_cold with and without the wire loads and at tt. This is a change of the bench's time points, not of a tolerance, but a passing case proves no fix.
+
+Every macro-level bench now has the same breakpoints: scripts/stimulus.py writes a zero-valued PWL source (vedges) into each program's sources, with corners 2, 1, 0.5 and 0.25 ns before every rising CLK edge of the program, so a long sleep adds no time points. The function bench with them read all 256 bits at ss_cold and sf_cold (`signoff sim signoff/budlow.toml macro --corner ss_cold,sf_cold`), with 39,891 and 39,696 Newton iterations against 38,471 and 38,287 without them in the CI run of d6a08c9, and 918 and 950 s of analysis against 972 and 956 s.
 
 ## Seeded random sequence
 
-benches/sequence.sp runs the macro with the sequencer in co-simulation and the function bench's harness and settings, without the sleep and without the breakpoints above, through the program 'sequence' of scripts/stimulus.py: 38 writes and 29 reads (67 accesses) and idle cycles over all 16 rows, drawn with random.Random(1931), each row written before it is read. measure.function checks every read against the last write to its row.
+benches/sequence.sp runs the macro with the sequencer in co-simulation and the function bench's harness and settings, without the sleep, through the program 'sequence' of scripts/stimulus.py: 38 writes and 29 reads (67 accesses) and idle cycles over all 16 rows, drawn with random.Random(1931), each row written before it is read. measure.function checks every read against the last write to its row.
 
 | Corner | Result | Bits checked | Bit errors | Unaddressed wordline peak | Iterations | CPU |
 |---|---|---|---|---|---|---|
 | ss_cold | runs through | 464 | 0 | 25.7 mV | 72,794 | 29.9 min |
 | sf_cold | runs through | 464 | 0 | 29.4 mV | 72,754 | 28.2 min |
 
-Both runs were made with `signoff sim signoff/sweeps/corners.toml sequence --corner NAME` on the netlists with the stacked control pull-ups and the wire loads, two at a time. Neither stopped, which shows only that this sequence passes at these settings, not that a stop is impossible.
+Both runs were made with `signoff sim signoff/sweeps/corners.toml sequence --corner NAME` on the netlists with the stacked control pull-ups and the wire loads, before the breakpoints and on the drawn core with the 14 um footer, two at a time. The records of make corners give the runs on the present netlists. Neither stopped, which shows only that this sequence passes at these settings, not that a stop is impossible.
