@@ -99,27 +99,32 @@ def evaluate(path, ops_path, macro="xdut."):
             "wl_unaddressed_peak_mv": worst[0] * 1e3}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.function")
+def run(name, evaluate_record, argv=None):
+    """Command line of a measure that reads NAME.txt and NAME.ops from the run folder."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{name}")
     parser.add_argument("file", nargs="?")
     parser.add_argument("--ops")
     args = parser.parse_args(argv)
 
     try:
-        path = record_path(args.file, "function.txt")
+        path = record_path(args.file, f"{name}.txt")
     except MeasureError as error:
-        print(f"function: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 2
-    ops_path = args.ops or os.path.join(os.path.dirname(path), "function.ops")
+    ops_path = args.ops or os.path.join(os.path.dirname(path), f"{name}.ops")
 
     try:
-        results = evaluate(path, ops_path)
+        results = evaluate_record(path, ops_path)
     except MeasureError as error:
-        print(f"function: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run("function", evaluate, argv)
 
 
 if __name__ == "__main__":

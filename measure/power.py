@@ -1,11 +1,9 @@
 """Active power over the marked window of the power bench, with its read-back check."""
 
-import argparse
-import os
 import sys
 
 from measure import function
-from measure.standby import MeasureError, read_operations, read_wrdata, record_path, vector
+from measure.standby import MeasureError, read_operations, read_wrdata, vector
 
 MARK = "window"
 
@@ -44,26 +42,7 @@ def evaluate(path, ops_path, macro="xdut.xmacro."):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.power")
-    parser.add_argument("file", nargs="?")
-    parser.add_argument("--ops")
-    args = parser.parse_args(argv)
-
-    try:
-        path = record_path(args.file, "power.txt")
-    except MeasureError as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 2
-    ops_path = args.ops or os.path.join(os.path.dirname(path), "power.ops")
-
-    try:
-        results = evaluate(path, ops_path)
-    except MeasureError as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return function.run("power", evaluate, argv)
 
 
 if __name__ == "__main__":
