@@ -1,4 +1,5 @@
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -15,3 +16,14 @@ def test_offset_row_holds_the_probes_largest_offset():
     assert row[0]["figure"] == "offset.offset_mv"
     assert row[0]["max"] == float(held[0]) * 1000
     assert "corners" not in row[0]
+
+
+def test_power_coverage_row_counts_every_read_of_the_program():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import stimulus
+
+    reads = [op for op in stimulus.power().ops if op[0] == "read"]
+    rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
+    row = [row for row in rows if row["name"] == "power_function_coverage"]
+    assert len(row) == 1
+    assert row[0]["min"] == len(reads) * stimulus.BITS

@@ -126,4 +126,11 @@ The row passed. With 200 samples the 95 % interval of the true sigma is about 0.
 
 ### Seeded random sequence at ss_cold and sf_cold
 
-{SEQUENCE}
+`signoff sim signoff/sweeps/corners.toml sequence --corner ss_cold,sf_cold` (build/corners_seq), the netlists of commit f1e0404 with the breakpoints before every rising CLK edge, two runs beside other runs on eight cores. The program 'sequence' of scripts/stimulus.py draws 38 writes and 29 reads over all 16 rows and idle cycles with random.Random(1931), and measure.function checks every read against the last write to its row.
+
+| Corner | Result | Bits checked | Bit errors | Unaddressed wordline peak | Iterations | Analysis |
+|---|---|---|---|---|---|---|
+| ss_cold | runs through | 464 | 0 | 24.1 mV | 74,524 | 1,756 s |
+| sf_cold | runs through | 464 | 0 | 27.6 mV | 75,111 | 1,779 s |
+
+Neither run stopped. The same sequence had run through at both corners before the breakpoints, on the 14 um footer (note Time step too small at the first access after idle cycles), so these runs show that it passes, not that a stop is impossible.
