@@ -50,9 +50,10 @@ xc12 bl blb vss vss vdd vss bitcell
 xc13 bl blb vss vss vdd vss bitcell
 xc14 bl blb vss vss vdd vss bitcell
 xc15 bl blb vss vss vdd vss bitcell
-* extracted wire of the edge column's BL, the smallest bitline, on both sides
-xwbl bl vss cparasitic c=5.24f
-xwblb blb vss cparasitic c=5.24f
+* extracted wire of an inner bitline, 14 of the 16 columns, on both sides; the kickback adds gain
+* ahead of the latch, so the largest bitline gives the largest sigma
+xwbl bl vss cparasitic c=8.44f
+xwblb blb vss cparasitic c=8.44f
 
 * output load
 xbq q_load q vdd vss sg13g2_buf_1

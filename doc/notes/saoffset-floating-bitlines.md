@@ -4,7 +4,9 @@ The saoffset bench held both bitlines behind about 1 kOhm of kit rppd from ideal
 
 ## Bitline capacitance
 
-Each bitline carries the extracted wire of the edge column's BL, 5.24 fF, the smallest bitline of the drawn core (inner bitlines and every BLB are 6.35 to 6.36 fF). The 16 cell instances add their access drains and the column adds its own devices. The kickback swing grows as the capacitance falls, so the smallest wire covers every column. The bench keeps both sides equal so that its figure is the amplifier's own offset.
+Each bitline first carried the extracted wire of the edge column's BL, 5.24 fF, then the smallest bitline of the drawn core. The 16 cell instances add their access drains and the column adds its own devices. The bench keeps both sides equal so that its figure is the amplifier's own offset.
+
+The drawn core with the repaired ground return has wider source-line straps, and its inner bitlines carry 8.44 fF. The kickback turned out to put gain ahead of the latch (below), so a smaller wire gives a smaller sigma, not a larger one: 30 samples at fs_hot gave 6.25 mV with 5.24 fF (CI of afb7816) and 6.58 mV with 8.44 fF (`signoff sim signoff/budlow.toml saoffset --corner fs_hot --samples 30`). The bench now carries 8.44 fF on both sides, the wire of 14 of the 16 columns and the largest.
 
 The edge columns are unequal in the core, 5.24 fF on BL against 6.36 fF on BLB. With those two wires the bench gives a systematic offset of +12.2 mV at fs_hot without mismatch, against -0.3 mV with equal wires (one bisection step is 0.625 mV). The sigma row does not see a mean, so this offset is not in any figure yet, and it stands against the split at SAE of BL0 and BL15.
 
