@@ -5,10 +5,11 @@ The plan was reviewed before design work by reading the requirements and the
 architecture, with cases worked by hand (R1 to R10), and a second reading of the
 plan added A1. The first cut was then read as a design review: its netlists,
 benches, measurement code and the results of its CI run at every corner and
-sample (F1 to F13). Each finding holds for the design as it was, and the design
-carries its fix. The last column gives the state from one run, the clean-clone
-CI run of commit 7993fbf (build/signoff/budlow/spec/table.md), unless the
-row names another run.
+sample (F1 to F13). The drawn core was read the same way, with its layout
+script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
+design as it was, and the design carries its fix. The last column gives the
+state from one run, the clean-clone CI run of commit {COMMIT}
+(build/signoff/budlow/spec/table.md), unless the row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -38,30 +38,39 @@ sleep. Every analog block is hand-written SPICE on the kit's lv MOS.
 
 ## Results
 
-The core (256 cells, footer fingers along the bottom edge and clamp) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 7993fbf (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit {COMMIT} (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
-| standby current, sleep, every bit held | at most 160 nA | 121.2 nA | ff_hot | met, extracted core; 118.2 to 134.8 nA over 30 mismatch samples (doc/records.md) |
-| leakage reduction, array | at least 3 | 11.77 | ff_hot | met, extracted core; 10.53 to 14.38 over 30 mismatch samples |
-| hold SNM in sleep at the largest offset (367 mV), worst of 30 samples of 32 cells, 1.08 V | at least 100 mV | 253.0 mV | ff_hot | met |
-| read SNM, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 75.6 mV | ff_hot | met |
-| read access time, far row and column, both ways | at most 5 ns | 3.993 ns | ss_cold | met, extracted core |
-| wake-up, SLEEP fall to VSSC within 20 mV | at most 20 ns | 2.871 ns | ss_cold | met, extracted core |
-| sense amplifier offset sigma, 30 samples | at most 15 mV | 9.72 mV | fs_hot | met, and the 10 mV design target at every corner (5.83 to 9.72 mV) |
-| active power, reads and writes at 20 MHz | at most 60 uW | 41.9 uW | tt | met, extracted core |
+| standby current, sleep, every bit held | at most 160 nA | 115.7 nA | ff_hot | met, extracted core |
+| leakage reduction, array | at least 3 | 11.53 | ff_hot | met, extracted core |
+| hold SNM in sleep at the largest offset (367 mV), worst of 30 samples of 32 cells, 1.08 V | at least 100 mV | 249.7 mV | ff_hot | met |
+| read SNM, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 71.0 mV | ff_hot | met |
+| read access time, far row and column, both ways | at most 5 ns | 4.336 ns | ss_cold | met, extracted core |
+| wake-up, SLEEP fall to VSSC within 20 mV | at most 20 ns | 3.401 ns | ss_cold | met, extracted core |
+| sense amplifier offset sigma, 30 samples | at most 15 mV | {SA_CI} | fs_hot | met; 200 samples in make corners give {SA_200} (doc/records.md) |
+| active power, reads and writes at 20 MHz | at most 60 uW | 46.2 uW | tt | met, extracted core |
+| power run's read-back, 5 reads of 16 bits (own rows) | 0 errors, 80 bits | 0 errors, 80 bits | tt | met, extracted core |
 | sleep offset start-up spread | at most 10 mV | 0.0001 mV | ss_cold | met, extracted core |
+| sleep offset below the probes' largest offset (own row) | at most 367 mV | 293.7 mV | ss_cold | met, extracted core |
+| VSSC bounce of a whole-row read, drawn return at high resistance (own row) | at most 30 mV | 14.4 mV | ff_hot | met, extracted core and computed wiring |
 | function at tt, 256 bits read back | 0 errors, 256 bits | 0 errors, 256 bits | tt | met, extracted core |
 | function at every corner | 0 errors, 256 bits | 0 errors, 256 bits at all five corners | | met, extracted core |
-| READY covers wake-up (WAKE = 0, CLK back within one period) | at least 0 ns | 47.62 ns | ss_cold | met, extracted core |
+| READY covers wake-up (WAKE = 0, CLK back within one period) | at least 0 ns | 47.09 ns | ss_cold | met, extracted core |
 | kit-cell sequencer woken from a collapsed VDD_SEQ, cycles counted with WAKE = 2 (own row) | exactly 2 | 2 at all five corners | | met, extracted core |
-| reset release after VDD_SEQ within 2 % of VDD (own row) | at least 0 ns | 6.74 ns | tt | met, extracted core |
-| bitline split at SAE (own row) | at least 60 mV | 461.1 mV | sf_cold | met, schematic column |
-| standby current, stretch | at most 80 nA | 121.2 nA | ff_hot | stretch, not met |
-| hold SNM at 0.95 V, stretch | at least 100 mV | 198.5 mV | sf_cold | stretch, met |
+| reset release after VDD_SEQ within 2 % of VDD (own row) | at least 0 ns | 6.93 ns | tt | met, extracted core |
+| bitline split at SAE (own row) | at least 60 mV | 465.9 mV | sf_cold | met, schematic column |
+| standby current, stretch | at most 80 nA | 115.7 nA | ff_hot | stretch, not met |
+| hold SNM at 0.95 V, stretch | at least 100 mV | 199.9 mV | sf_cold | stretch, met |
 | model agreement, sequencer bench, reset test, flow | | not built | | pending |
 
-Further figures of the same run: sleep offset 243.1 mV at ff_hot and 293.9 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the sequencer's share of the standby current 1.0 nA, standby current with CLK at 20 MHz in sleep 121.2 nA, unaddressed wordlines at most 38.3 mV (ff_hot), and a VSSC bounce of 17.3 mV in a whole-row read at ss_cold. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). The READY margin and the wake-up time are each one trig and targ measure. `make corners` passed in one run of the same benches: the function sequence with 5 mismatch samples at tt read all 256 bits in every sample, and the 30 standby samples at ff_hot held every bit (doc/records.md). The CI run took 1837 s, within the 45 minutes of the plan and 37 s above the 30-minute aim of the specification (pending); each function run took 1098 to 1136 s. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
+Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
+
+### CPU time
+
+The CI run took {CI_S} s on eight cores. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck and log (scripts/run_times.py, which .ci/run prints). A machine with two cores would need about half the sum in wall time.
+
+{CPU_TABLE}
 
 ## Use
 
@@ -69,9 +78,11 @@ Further figures of the same run: sleep offset 243.1 mV at ff_hot and 293.9 mV at
 |---|---|
 | `make typ` | builds the sequencer and the stimulus, then runs the whole macro at tt with the sequencer in co-simulation: checkerboard written, writes tried in sleep, 5 ms of sleep, wake and read-back |
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
-| `make corners` | the mismatch rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples and the standby bench at ff_hot with 30, about 45 minutes on eight cores (340 minutes of CPU), recorded in doc/records.md |
+| `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; {CORNERS_TIME}, recorded in doc/records.md |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
-| `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
+| `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, with the resistance of its source line and ground return in build/layout/core_return.sp, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
+| `make -f layout/layout.mk ties` | the worst distance on the GDS from a diffusion to its substrate or well tie, which the kit deck's LU.b test can't give |
+| `signoff sim signoff/sweeps/studies.toml BENCH --corner NAME` | decks of single design questions: the control block's sleep current (control_sleep) and one column read back at the function bench's solver settings (readback) |
 
 `make check` is the test command, and .ci/run calls it after installing what it needs.
 
@@ -84,11 +95,11 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slan
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: bitcell, source_driver, core, row_decoder, column_driver, sense_amp, column, control, sleep_control, macro, budlow |
-| layout/ | the core's layout script, its plot and its make targets (layout/layout.mk) |
+| layout/ | the core's layout script, the tie-distance measure, the plot and the make targets (layout/layout.mk) |
 | rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper and its build (rtl/seq.mk) |
-| benches/ | ngspice decks of the rows, and the harness that every macro bench shares |
-| scripts/ | the stimulus programs, the converter of the synthesised sequencer to a SPICE netlist and the finder of the source-line devices in a netlist |
-| measure/ | hold and read SNM, access time, standby current and the function read-back, in Python |
-| tests/ | tests of the measurements and of the sequencer; tests/cases holds their inputs |
-| signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the sweeps run outside CI |
+| benches/ | ngspice decks of the rows and of single design questions, the harness that every macro bench shares, and the settled-source-line guard of the wake-up bench |
+| scripts/ | the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, and the CPU minutes of a signoff run |
+| measure/ | hold and read SNM, access time, standby current, active power and the function read-back, in Python |
+| tests/ | tests of the measurements, generators, layout measures and the sequencer; tests/cases holds their inputs and tests/faults the planted layout fault |
+| signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the configurations run outside CI (signoff/sweeps) |
 | doc/ | the design review table, the records of runs outside CI, the layout plot, and doc/notes, one note for every design failure met on the way |
