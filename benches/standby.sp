@@ -3,7 +3,7 @@ budlow standby: power-up data held awake and idle, then in sleep, then in sleep 
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/macro.spice
 .include $ROOT/spice/budlow.spice
-.include $ROOT/benches/ramp.inc
+.include $ROOT/benches/ramp_fine.inc
 .include $ROOT/benches/harness.inc
 .include $ROOT/build/stim/standby_sources.sp
 
