@@ -78,7 +78,7 @@ The CI run took {CI_S} s on eight cores. Each bench's runs took the CPU minutes 
 |---|---|
 | `make typ` | builds the sequencer and the stimulus, then runs the whole macro at tt with the sequencer in co-simulation: checkerboard written, writes tried in sleep, 5 ms of sleep, wake and read-back |
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
-| `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; {CORNERS_TIME}, recorded in doc/records.md |
+| `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; about 50 minutes on eight cores and 370 minutes of CPU, recorded in doc/records.md |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, with the resistance of its source line and ground return in build/layout/core_return.sp, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 | `make -f layout/layout.mk ties` | the worst distance on the GDS from a diffusion to its substrate or well tie, which the kit deck's LU.b test can't give |

@@ -65,7 +65,7 @@ The hold SNM probes are held at 367 mV at every corner. The figure comes from tw
 
 ## Mismatch runs
 
-`make corners` runs the rows of signoff/sweeps/corners.toml whose names end in _mismatch, with `signoff run --only spec`: the function sequence at tt with 5 samples (function_mismatch), the standby bench at ff_hot with 30 samples (standby_mismatch, standby_reduction_mismatch), the sense amplifier offset with 200 samples at fs_hot and ff_hot (sa_offset_sigma_mismatch), and a seeded random sequence of accesses at ss_cold and sf_cold without mismatch (sequence_mismatch). The function and standby runs below were made on the drawn core with its 14 um footer, before the control block's stacked pull-ups and the wire loads of the schematic blocks.
+`make corners` runs the rows of signoff/sweeps/corners.toml whose names end in _mismatch, with `signoff run --only spec`: the function sequence at tt with 5 samples (function_mismatch), the standby bench at ff_hot with 30 samples (standby_mismatch, standby_reduction_mismatch), the sense amplifier offset with 200 samples at fs_hot and ff_hot (sa_offset_sigma_mismatch), and a seeded random sequence of accesses at ss_cold and sf_cold without mismatch (sequence_mismatch). The function and standby runs of the first sections below were made on the drawn core with its 14 um footer, before the control block's stacked pull-ups and the wire loads of the schematic blocks, and the later sections give the runs on the repaired core.
 
 ### Function sequence at tt, 5 samples
 
@@ -113,16 +113,38 @@ The third run (`make corners` of 2026-12-21 02:59, build/signoff/budlow_corners,
 
 The whole command, with the five function samples beside it, took 2,680 s on eight cores and about 340 minutes of CPU, and signoff passed its three rows.
 
+### Function and standby on the repaired core
+
+`make corners` of 2026-12-21 09:44 (build/signoff/budlow_corners) ran the netlists of commit 2193c1b: the drawn core with the 32 um footer and the middle tie row, the control block's stacked pull-ups, the wire loads of the schematic blocks and the breakpoints before every CLK edge. The command was stopped once the sequence runs had started, as those had already run on the same netlists (below), so signoff gave no verdict, and the figures here are read from the run folders.
+
+| Function sample at tt | Bit errors | Bits checked | READY margin | VSSC at the wake | Unaddressed wordline peak | Iterations | Analysis |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | 256 | 48.15 ns | 253.3 mV | 28.7 mV | 40,278 | 1,064 s |
+| 2 | 0 | 256 | 48.11 ns | 273.6 mV | 29.8 mV | 40,372 | 1,074 s |
+| 3 | 0 | 256 | 48.16 ns | 201.4 mV | 29.1 mV | 40,123 | 1,070 s |
+| 4 | 0 | 256 | 48.14 ns | 234.5 mV | 29.4 mV | 40,667 | 1,081 s |
+| 5 | 0 | 256 | 48.13 ns | 249.4 mV | 29.1 mV | 39,964 | 1,087 s |
+
+Of the 30 standby samples at ff_hot, 29 ran through and sample 23 stopped at 25.0 ns of the supply ramp with a time step too small at vdd_package (note Access bench stopped in the supply ramp). The standby bench now takes the fine ramp. Sample 23 was rerun from its own deck with the fine ramp in place of the coarse one and nothing else changed (build/corners/standby23), and measured with the bench's post command.
+
+| Samples | Sleep current | Reduction, array | Reduction, macro | Sleep offset | Control's share | Cells lost | Cells in the inverse checkerboard |
+|---|---|---|---|---|---|---|---|
+| 29 that ran through | 114.1 (sample 3) to 128.9 nA (sample 27) | 10.09 (27) to 14.23 (18) | 6.28 to 7.47 | 197.0 to 261.9 mV | 12.8 to 16.2 nA | 0 | 249 to 256 |
+| 23, coarse ramp | stopped at 25.0 ns | | | | | | |
+| 23, fine ramp | 119.3 nA | 12.05 | 6.84 | 241.0 mV | 14.5 nA | 0 | 253 |
+
+Every sample, 23 with the fine ramp included, holds all 256 bits and meets both rows, at most 160 nA and a reduction of at least 3. The standby current with CLK at 20 MHz in sleep differs from the current with CLK stopped by at most 0.11 nA, and the sequencer's share is 0.94 to 1.08 nA. One sample took about 6.2 minutes of CPU.
+
 ### Sense amplifier offset, 200 samples at fs_hot and ff_hot
 
-`signoff run signoff/sweeps/corners.toml --only spec --items sa_offset_sigma_mismatch` (build/corners_sa), the saoffset bench with floating bitlines and the sense amplifier with its wire loads, as in commit db92ae8. 400 samples took 28.1 minutes of CPU, 4.2 s a sample, three at a time.
+`make corners` of 2026-12-21 09:44 (build/signoff/budlow_corners, the netlists of commit 2193c1b): the saoffset bench with floating bitlines on the inner bitline's 8.44 fF of wire, and the sense amplifier with its wire loads. 400 samples took 34.4 minutes of CPU, 5.2 s a sample beside other runs.
 
 | Corner | Samples | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
-| fs_hot | 200 | 0.86 mV | 5.86 mV | -17.19 mV | 15.31 mV |
-| ff_hot | 200 | 0.81 mV | 5.77 mV | -17.81 mV | 15.31 mV |
+| fs_hot | 200 | 0.77 mV | 6.10 mV | -17.81 mV | 15.31 mV |
+| ff_hot | 200 | 0.81 mV | 5.91 mV | -18.44 mV | 15.31 mV |
 
-The row passed. With 200 samples the 95 % interval of the true sigma is about 0.90 to 1.11 times the sample figure, 5.3 to 6.5 mV at fs_hot, inside the 10 mV design target and the specification's 15 mV. A bisection step is 0.625 mV, so each sample is quantized to it.
+With 200 samples the 95 % interval of the true sigma is about 0.90 to 1.11 times the sample figure, 5.5 to 6.8 mV at fs_hot, inside the 10 mV design target and the specification's 15 mV. A bisection step is 0.625 mV, so each sample is quantized to it. An earlier run with the edge column's 5.24 fF on both bitlines (build/corners_sa, commit db92ae8) gave 5.86 and 5.77 mV.
 
 ### Seeded random sequence at ss_cold and sf_cold
 
