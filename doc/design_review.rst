@@ -8,7 +8,7 @@ benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). The drawn core was read the same way, with its layout
 script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
 design as it was, and the design carries its fix. The last column gives the
-state from one run, the clean-clone CI run of commit {COMMIT}
+state from one run, the clean-clone CI run of commit f940f98
 (build/signoff/budlow/spec/table.md), unless the row names another run.
 
 .. list-table::
@@ -34,7 +34,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        every unaddressed wordline is printed (wl_unaddressed_peak_mv), and all
        256 bits are read back.
      - passes at all five corners: 0 bit errors of 256, unaddressed wordlines
-       peak at 25.3 to 38.3 mV on the extracted core
+       peak at 23.7 to 36.0 mV on the extracted core
    * - R2
      - A system that stops CLK when READY falls removes the edge that turns the
        footer off, and the array leaks with its source line grounded.
@@ -45,7 +45,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        samples SLEEP, and the source line settles at the offset (offset_mv).
        The macro bench stops CLK two cycles later, after the writes tried in
        sleep.
-     - passes: offset_mv 243.1 mV at ff_hot with CLK stopped right after the
+     - passes: offset_mv 236.1 mV at ff_hot with CLK stopped right after the
        edge
    * - R3
      - With a pull-up at a quarter of the NMOS leakage the offset settles near
@@ -55,10 +55,11 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        leakage at ff_hot. Clamp 0.30/0.13 um.
      - Standby bench at ff_hot prints reduction and offset_mv. The 30-sample
        mismatch run of the standby bench is in make corners.
-     - reduction 11.77 and offset 243.1 mV on the extracted core; over 30
-       samples of make corners (doc/records.md) 10.53 to 14.38 and 204.6 to
-       279.4 mV, with 118.2 to 134.8 nA, all in one run of the benches of
-       commit 7993fbf
+     - reduction 11.53 and offset 236.1 mV on the extracted core; over 30
+       samples of make corners (doc/records.md, the netlists of commit
+       2193c1b) 10.09 to 14.23 and 197.0 to 261.9 mV, with 114.1 to 128.9
+       nA; sample 23 stopped in the coarse supply ramp and, rerun with
+       the fine ramp that the bench now has, gave 119.3 nA and 12.05
    * - R4
      - Probe cells on the core's own source line lift it during the sweep.
      - serious
@@ -68,7 +69,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        corner's own offset is judged against the probes' offset by the row
        offset_below_largest on the offset bench.
      - The snm deck holds no core. offset_below_largest at every corner.
-     - {R4}
+     - passes: the snm deck holds no core, and offset_below_largest is met at
+       every corner, 224.6 to 293.7 mV against 367 mV
    * - R5
      - Seven powered kit flip-flops add 100 to 145 nA at ff_hot, which no run
        counts.
@@ -77,7 +79,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        always-on latch, isolation of its outputs and a reset on wake.
      - Standby bench on the macro with the synthesised sequencer prints
        i_sleep_na and the sequencer's share i_seq_na.
-     - i_seq_na 1.0 nA in a 121.2 nA standby current
+     - i_seq_na 1.0 nA in a 115.7 nA standby current
    * - R6
      - At the cold corners the source line needs milliseconds to settle, so a
        clocked sleep of microseconds never reaches the offset.
@@ -89,8 +91,9 @@ state from one run, the clean-clone CI run of commit {COMMIT}
      - Macro bench prints vssc_at_wake_mv at every corner, to be within 10 mV
        of offset.offset_mv. Standby bench prints cells_lost and stops unless
        all 256 cells held.
-     - passes: within 0.4 mV at all five corners; no cell lost at ff_hot, nor
-       in any of the 30 mismatch samples of make corners
+     - passes: VSSC at the release within 0.4 mV of the offset bench at every
+       corner; no cell lost at ff_hot; no cell lost in the 30 standby
+       samples of make corners
    * - R7
      - A clock running in sleep costs microamperes in a powered sequencer.
      - serious
@@ -99,7 +102,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        the clock.
      - Standby bench prints i_sleep_clk_na with CLK at 20 MHz in sleep. The
        macro bench keeps CLK stopped until 25 ns after SLEEP falls.
-     - i_sleep_clk_na 121.23 nA against 121.22 nA with CLK stopped
+     - i_sleep_clk_na 115.71 nA, the same as with CLK stopped to the printed
+       digits
    * - R8
      - The benches at the plan's CPU limits miss the 30-minute CI target.
      - serious
@@ -107,7 +111,11 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        minutes. The snm deck no longer holds the core, and the power program
        is shorter.
      - CI prints its run time and the CPU minutes of each bench's runs.
-     - {R8}
+     - not met (pending): an snm sample takes 2.3 s and a saoffset sample 4.3 s,
+       within 5 s, but one function run takes 19.6 minutes against 10,
+       and power, access, standby and wake-up take 11.3, 8.6, 8.3 and 3.4
+       minutes against 3. CI took 1437 s, within the 30-minute aim, and
+       177 CPU minutes
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -130,7 +138,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        0.15/0.25 um for read stability.
      - The project's row read_snm, at least 50 mV for the worst of 30 samples
        at every corner. The access bench prints the bounce of a whole-row read.
-     - passes: read SNM 75.6 mV at ff_hot, read bounce 17.3 mV at ss_cold
+     - passes: read SNM 71.0 mV at ff_hot, read bounce 7.9 to 14.4 mV in the
+       bounce bench
    * - F1
      - The sense amplifier offset sigma is 14.0 mV at ff_hot, close to the 15
        mV limit, and the latch NMOS pair gives 72 % of the variance.
@@ -142,7 +151,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
      - saoffset row at every corner with 30 samples, and the project's row
        bitline_split, at least six times the 10 mV target at ss_cold and
        sf_cold.
-     - passes: sigma 5.83 to 9.72 mV (fs_hot), split 461.1 mV at sf_cold
+     - passes: sigma 5.20 to 6.58 mV (fs_hot) over the five corners, split 465.9
+       mV at sf_cold
    * - F2
      - The hold SNM bench held its probes at its own corner's offset, not at
        the largest.
@@ -151,8 +161,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        1.08 V with the clamp 4.5 sigma high, a value written once in the deck.
        The bench prints its own offset and fails when that is higher.
      - snm row at every corner.
-     - passes: hold SNM 253.0 mV at ff_hot; the highest own offset of 300 runs
-       is 324.9 mV
+     - passes: hold SNM 249.7 mV at ff_hot; the offset bench's own offsets are
+       at most 293.7 mV
    * - F3
      - ready_covers_wake could not fail for a sequencer fault, because CLK
        stayed stopped 200 ns after SLEEP fell.
@@ -160,7 +170,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
      - The macro bench runs with WAKE = 0 and restarts CLK 25 ns after SLEEP
        falls.
      - Macro bench, ready_margin_ns at every corner.
-     - passes: 47.62 to 48.83 ns, about one period less the wake-up
+     - passes: 47.09 to 48.66 ns, about one period less the wake-up
    * - F4
      - The kit-cell sequencer was never woken from a collapsed VDD_SEQ.
      - serious
@@ -168,7 +178,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        with VDD_SEQ at 0 V, woken with CLK at 20 MHz and WAKE = 2.
      - The project's rows seq_wake_count and seq_release_margin at every
        corner.
-     - passes: 2 cycles at all five corners, release margin 6.74 ns or more
+     - passes: 2 cycles at all five corners, release margin 6.93 ns or more
    * - F5
      - The function run at sf_cold stopped with a time step too small where
        READY rose.
@@ -185,8 +195,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        the co-simulated sequencer).
      - function_corners, function_corners_coverage and ready_covers_wake at
        every corner.
-     - passes at all five corners, and in the 5 mismatch samples of make
-       corners at tt in one run of the benches of commit 7993fbf
+     - passes at all five corners, and in the 5 mismatch samples of make corners
+       at tt
    * - F6
      - The access measure took the first crossing of Q, and the far cell was
        read only as a one.
@@ -194,7 +204,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
      - The measure takes the last crossing towards the level before the next
        edge. The access program reads the far cell as a one and as a zero.
      - Test case of a bouncing output, and the access bench.
-     - passes: the bouncing case gives 3.0 ns, access time 3.993 ns at ss_cold
+     - passes: the bouncing case gives 3.0 ns, access time 4.336 ns at ss_cold
    * - F7
      - Guards were computed and dropped in the wake-up and offset benches.
      - moderate
@@ -224,7 +234,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
      - Tests of the zero threshold, a window with one sample, sweeps from VSSC
        and unpaired probe columns, and a generator of the SNM cases.
      - pytest
-     - passes: 137 tests
+     - passes: 196 tests
    * - F11
      - CI took about 60 minutes because the function runs started late and took
        40 minutes each.
@@ -237,9 +247,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        Newton iterations; trtol 7 and chgtol 1e-13 stopped runs at some
        corners, so they are not used.
      - CI prints its run time.
-     - passes: CI took 1837 s against 3164 s before, within 45 minutes; the
-       function runs took 1098 to 1136 s each, within 20 minutes. The
-       specification's aim of 30 minutes is missed by 37 s (pending)
+     - passes: each function run took 19.6 minutes, within 20, and CI 1437 s
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.
@@ -254,7 +262,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
      - One trig and targ measure gives the delay in full precision. The macro
        bench takes its READY margin and wake time the same way.
      - wakeup and macro benches
-     - passes: wake-up 2.871 ns at ss_cold, READY margin from one measure
+     - passes: wake-up 3.401 ns at ss_cold, READY margin from one measure
    * - F14
      - The footer's ground return was as resistive as the footer: 16 finger
        sources on a 0.20 um Metal1 rail 64 um long, one via stack at its end
@@ -274,7 +282,9 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        resistances at the core's VSS pin, quitting unless all 16 pairs split
        by 100 mV. The project's row read_bounce, at most 30 mV at every
        corner. The layout fault, remade on the repaired script.
-     - {F14}
+     - passes: bounce 7.9 to 14.4 mV over the five corners (ff_hot worst) with
+       2.55 ohm at the VSS pin; signoff/core.toml passes DRC, LVS and the
+       remade layout fault
    * - F15
      - The power bench checked no function, and its window was typed by hand.
      - serious
@@ -284,7 +294,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        pair and WAKE = 0, so the run is 0.855 us long instead of 1.1 us.
      - The project's rows power_function (at most 0 bit errors) and
        power_function_coverage (80 bits, the program's five reads) at tt.
-     - {F15}
+     - passes: 0 bit errors of 80 at tt, active power 46.2 uW over the marked
+       window
    * - F16
      - The periphery drew two thirds of the standby current, and five control
        drivers whose outputs sit low in sleep had single minimum-length
@@ -299,7 +310,9 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        channel current of every control device with a diffusion on VDD) and
        the whole macro's reduction (macro_reduction, supply current awake and
        idle over the same in sleep) beside the array's.
-     - {F16}
+     - i_control_na 14.0 nA at ff_hot (21.0 nA before), whole macro's reduction
+       6.48, standby 115.7 nA; access time 4.336 ns and split 465.9 mV.
+       The 80 nA stretch is not met
    * - F17
      - The wake-up guard passed a source line a third of the way up, and the
        READY margin took READY's last rise.
@@ -309,7 +322,8 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        (benches/settled.ctl, tested in ngspice). The macro bench takes READY's
        first rise after the release.
      - wakeup and macro benches; pytest of the guard
-     - {F17}
+     - passes: VSSC 293.69 mV at the release against a settled 293.70 mV at
+       ss_cold; READY margin 47.09 ns or more
    * - F18
      - core_leakage printed settle_mv and checked nothing.
      - moderate
@@ -317,31 +331,33 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        two windows, or where fewer than 256 cells hold their data (note Core
        leakage bench without guards).
      - core_leakage bench, in signoff/core.toml
-     - {F18}
+     - passes: the guards did not fire (settled within 1 mV, 256 cells held)
    * - F19
      - The 256-cell blocks of four decks were typed in by hand.
      - minor
      - scripts/array_blocks.py writes them beside the start states into
        build/stim from the stimulus program's power-up pattern.
      - pytest of the generator
-     - {F19}
+     - passes in pytest; the offset, core_leakage and split figures are the same
+       with the generated blocks
    * - F20
      - saoffset held its bitlines from sources, so the input pair's kickback
        was left out.
      - minor
      - The bitlines are released 0.1 ns before SAE and float on the
-       column's capacitance (the edge column's 5.24 fF of wire and 16 cells)
+       column's capacitance (an inner bitline's 8.44 fF of wire and 16 cells)
        while SAE is high (note Sense amplifier offset with floating
        bitlines).
      - saoffset row at every corner
-     - {F20}
+     - passes: sigma 5.20 to 6.58 mV (fs_hot) over the five corners
    * - F21
      - The 10 mV design target was claimed from 30 samples.
      - minor
      - The README gives the sample figure, and make corners records 200
        samples at fs_hot and ff_hot.
      - doc/records.md
-     - {F21}
+     - passes: 200 samples give 6.10 mV at fs_hot and 5.91 mV at ff_hot, sample
+       figures (make corners, doc/records.md)
    * - F22
      - The kit deck's LU.b test passes any strip that touches a tie, and the
        worst N+ lay 19.80 um and the worst P+ 18.87 um from a tie.
@@ -350,21 +366,25 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        worst distances on the GDS.
      - pytest runs layout/ties.py on the drawn core; signoff/pending keeps a
        'tool:' row while the kit deck can't check it
-     - {F22}
+     - passes: 10.45 um from N+ to a substrate tie and 9.51 um from P+ to a well
+       tie, against 20 um
    * - F23
      - Q's cross-coupling wire was straight and QB's jogged, 0.79 against
        0.87 fF.
      - minor
      - Q gets a stub that climbs as high as QB's route.
      - LVS and the function rows
-     - {F23}
+     - passes LVS and the function rows; Q 0.908 fF and QB 0.924 fF in the
+       extraction
    * - F24
      - Stale figures and statements in notes and comments, usage summaries
        at the head of the measurement and script files.
      - minor
      - Restated from the runs named in each note, and trimmed.
      - reading
-     - {F24}
+     - done: the wire-load, LVS, footer and sequencer notes and the clamp,
+       gate buffer and latch comments restated from the runs they name, and
+       the usage summaries trimmed from the measure and script files
    * - F25
      - The time-step stops were not gone, and the schematic blocks had no
        wire loads on their internal nodes.
@@ -378,4 +398,7 @@ state from one run, the clean-clone CI run of commit {COMMIT}
        access after idle cycles). The cause inside ngspice is not found.
      - a seeded random sequence of 67 accesses over all rows at ss_cold and
        sf_cold in make corners (doc/records.md)
-     - {F25}
+     - the wire loads are in; the seeded sequence ran through at ss_cold and
+       sf_cold with 0 errors of 464 bits each (make corners,
+       doc/records.md); the cause inside ngspice is not found, so a stop
+       stays possible
