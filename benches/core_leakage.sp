@@ -20,8 +20,8 @@ xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14
 + blb15 slp_n vdd vss core
 
-* checkerboard
-.include $ROOT/build/stim/core_start.sp
+* checkerboard with the footer on
+.include $ROOT/build/stim/core_start_awake.sp
 
 .option klu
 .control

@@ -3,7 +3,7 @@ budlow active power: writes and reads alternating on toggling data at 20 MHz
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/macro.spice
 .include $ROOT/spice/budlow.spice
-.include $ROOT/benches/ramp.inc
+.include $ROOT/benches/ramp_fine.inc
 .include $ROOT/benches/harness.inc
 .include $ROOT/build/stim/power_sources.sp
 

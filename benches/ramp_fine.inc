@@ -1,8 +1,8 @@
-* supply ramp with a corner every 0.5 ns for the macro, access and standby benches. each corner is
-* a breakpoint, which keeps the time step short while the 256 cells resolve together as the source
-* line is grounded between 25 and 45 ns; with corners every 10 ns two of five mismatch samples of
-* the macro bench at tt, the access bench at ss_cold and one of 30 standby samples at ff_hot with
-* the 32 um footer stopped there with a time step too small
+* supply ramp with a corner every 0.5 ns for every macro-level bench. each corner is a breakpoint,
+* which keeps the time step short while the 256 cells resolve together as the source line is
+* grounded between 25 and 45 ns; with corners every 10 ns two of five mismatch samples of the macro
+* bench at tt, the access bench at ss_cold and one of 30 standby samples at ff_hot with the 32 um
+* footer stopped there with a time step too small
 vsupply VDD_SOURCE 0 pwl(0 0
 + 0.5n {vdd*0.01} 1n {vdd*0.02} 1.5n {vdd*0.03} 2n {vdd*0.04} 2.5n {vdd*0.05} 3n {vdd*0.06} 3.5n {vdd*0.07} 4n {vdd*0.08} 4.5n {vdd*0.09} 5n {vdd*0.10}
 + 5.5n {vdd*0.11} 6n {vdd*0.12} 6.5n {vdd*0.13} 7n {vdd*0.14} 7.5n {vdd*0.15} 8n {vdd*0.16} 8.5n {vdd*0.17} 9n {vdd*0.18} 9.5n {vdd*0.19} 10n {vdd*0.20}

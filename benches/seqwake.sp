@@ -3,7 +3,7 @@ budlow seqwake: kit-cell sequencer woken from a collapsed supply with CLK runnin
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/macro.spice
 .include $ROOT/spice/budlow.spice
-.include $ROOT/benches/ramp.inc
+.include $ROOT/benches/ramp_fine.inc
 .include $ROOT/benches/harness.inc
 .include $ROOT/build/stim/seqwake_sources.sp
 

@@ -2,7 +2,7 @@ budlow wake-up: SLEEP falls after the source line has settled in sleep
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/macro.spice
-.include $ROOT/benches/ramp.inc
+.include $ROOT/benches/ramp_fine.inc
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/seq_cosim.inc
 .include $ROOT/build/stim/wakeup_sources.sp

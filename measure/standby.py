@@ -227,6 +227,7 @@ class Windows:
 def settled_current(columns, name, windows, path="record"):
     expression, separator, mark = name.partition("@")
     span = windows.span(mark, name) if separator else None
+    # a leading minus turns the current ngspice reports into a supply source into the current drawn
     negate = expression.startswith("-")
     values = vector(columns, expression.lstrip("-"), path)
     mean = settled_mean(columns["time"], values, name, span=span)
