@@ -8,7 +8,7 @@ benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). The drawn core was read the same way, with its layout
 script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
 design as it was, and the design carries its fix. The last column gives the
-state from one run, the clean-clone CI run of commit f940f98
+state from one run, the clean-clone CI run of commit a328c30
 (build/signoff/budlow/spec/table.md), unless the row names another run.
 
 .. list-table::
@@ -111,11 +111,11 @@ state from one run, the clean-clone CI run of commit f940f98
        minutes. The snm deck no longer holds the core, and the power program
        is shorter.
      - CI prints its run time and the CPU minutes of each bench's runs.
-     - not met (pending): an snm sample takes 2.3 s and a saoffset sample 4.3 s,
-       within 5 s, but one function run takes 19.6 minutes against 10,
-       and power, access, standby and wake-up take 11.3, 8.6, 8.3 and 3.4
-       minutes against 3. CI took 1437 s, within the 30-minute aim, and
-       177 CPU minutes
+     - not met (pending): an snm sample takes 2.4 s and a saoffset sample 4.5 s,
+       within 5 s, but one function run takes 19.1 minutes against 10,
+       and power, access, standby and wake-up take 11.6, 7.2, 7.1 and 4.2
+       minutes against 3. CI took 1493 s, within the 30-minute aim, and
+       182 CPU minutes
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -247,7 +247,7 @@ state from one run, the clean-clone CI run of commit f940f98
        Newton iterations; trtol 7 and chgtol 1e-13 stopped runs at some
        corners, so they are not used.
      - CI prints its run time.
-     - passes: each function run took 19.6 minutes, within 20, and CI 1437 s
+     - passes: each function run took 19.1 minutes, within 20, and CI 1493 s
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.

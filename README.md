@@ -38,7 +38,7 @@ sleep. Every analog block is hand-written SPICE on the kit's lv MOS.
 
 ## Results
 
-The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit f940f98 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit a328c30 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
@@ -64,27 +64,27 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | hold SNM at 0.95 V, stretch | at least 100 mV | 199.9 mV | sf_cold | stretch, met |
 | model agreement, sequencer bench, reset test, flow | | not built | | pending |
 
-Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so the standby bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
+Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
 
 ### CPU time
 
-The CI run took 1437 s on eight cores, the first seven minutes beside one rerun of a standby sample. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck and log (scripts/run_times.py, which .ci/run prints). A machine with two cores would need about half the sum in wall time. The previous clean-clone run, of commit afb7816 on an idle machine, summed 165 minutes in 1332 s.
+The CI run took 1493 s on eight cores. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck and log (scripts/run_times.py, which .ci/run prints). A machine with two cores would need about half the sum in wall time. Two earlier clean-clone runs of the same netlists with the coarse supply ramp in four benches, of commits afb7816 and f940f98, summed 165 and 177 minutes in 1332 and 1437 s, so the sum moves by several percent from run to run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 5 | 97.9 |
-| seqwake | 5 | 14.2 |
-| snm | 300 | 11.7 |
-| power | 1 | 11.3 |
-| saoffset | 150 | 10.7 |
-| access | 1 | 8.6 |
-| standby | 1 | 8.3 |
-| split | 2 | 5.3 |
-| bounce | 5 | 4.6 |
-| wakeup | 1 | 3.4 |
-| offset | 5 | 1.2 |
-| core_leakage | 1 | 0.2 |
-| all | 477 | 177.4 |
+| macro | 5 | 95.6 |
+| seqwake | 5 | 20.2 |
+| snm | 300 | 11.9 |
+| power | 1 | 11.6 |
+| saoffset | 150 | 11.3 |
+| access | 1 | 7.2 |
+| standby | 1 | 7.1 |
+| split | 2 | 6.7 |
+| bounce | 5 | 4.4 |
+| wakeup | 1 | 4.2 |
+| offset | 5 | 1.6 |
+| core_leakage | 1 | 0.3 |
+| all | 477 | 182.1 |
 
 ## Use
 

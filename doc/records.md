@@ -125,7 +125,7 @@ The whole command, with the five function samples beside it, took 2,680 s on eig
 | 4 | 0 | 256 | 48.14 ns | 234.5 mV | 29.4 mV | 40,667 | 1,081 s |
 | 5 | 0 | 256 | 48.13 ns | 249.4 mV | 29.1 mV | 39,964 | 1,087 s |
 
-Of the 30 standby samples at ff_hot, 29 ran through and sample 23 stopped at 25.0 ns of the supply ramp with a time step too small at vdd_package (note Access bench stopped in the supply ramp). The standby bench now takes the fine ramp. Sample 23 was rerun from its own deck with the fine ramp in place of the coarse one and nothing else changed (build/corners/standby23), and measured with the bench's post command.
+Of the 30 standby samples at ff_hot, 29 ran through and sample 23 stopped at 25.0 ns of the supply ramp with a time step too small at vdd_package (note Access bench stopped in the supply ramp). Every macro-level bench now takes the fine ramp. Sample 23 was rerun from its own deck with the fine ramp in place of the coarse one and nothing else changed (build/corners/standby23), and measured with the bench's post command.
 
 | Samples | Sleep current | Reduction, array | Reduction, macro | Sleep offset | Control's share | Cells lost | Cells in the inverse checkerboard |
 |---|---|---|---|---|---|---|---|
