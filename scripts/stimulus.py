@@ -286,6 +286,28 @@ def sequence(accesses=64, seed=1931):
     return program
 
 
+def asleep(wait_us=2.0):
+    """Asleep from power-up with CLK stopped: SLEEP and RST_N high from the start.
+
+    The bench sets the sleep latch by .ic, as the macro is never awake in it.
+    """
+    program = Program()
+    program.state.update(sleep=1, rst_n=1)
+    program.events = [(0.0, dict(program.state))]
+    program.mark("sleep")
+    program.wait(wait_us * 1e3)
+    return program
+
+
+def idle(wait_us=2.0):
+    """Awake and ready with CLK stopped after the reset and the wake count."""
+    program = Program()
+    reset_and_wake(program)
+    program.mark("idle")
+    program.wait(wait_us * 1e3)
+    return program
+
+
 def power_up_pattern(prefix):
     """(cell, stored) for every cell: the inverse checkerboard that write_start sets."""
     for row in range(WORDS):
@@ -345,7 +367,7 @@ def write_cell_check(folder, program, mark):
 
 
 PROGRAMS = {"wakeup": wakeup, "seqwake": seqwake, "function": function, "access": access, "power": power, "standby": standby,
-            "sequence": sequence}
+            "sequence": sequence, "asleep": asleep, "idle": idle}
 
 
 def main():
