@@ -230,6 +230,37 @@ def write(path, fitted, generator="model/fit.py"):
     path.write_text("\n".join(lines) + "\n")
 
 
+def array_model(scalars, supply, source):
+    """The array's current into the source line, as the model computes it."""
+    vt = thermal_voltage(scalars["temperature_c"])
+    n, body, dibl, reference = (scalars[key] for key in ("slope_factor", "body_effect", "dibl", "reference_v"))
+    factor = drain_factor(supply - source, vt)
+    access_current = scalars["access_i0"] * np.exp((-(1 + body + dibl) * source + dibl * (supply - reference)) / (n * vt))
+    pulldown = scalars["pulldown_i0"] * np.exp((-(body + dibl) * source + dibl * (supply - reference)) / (n * vt))
+    pullup = scalars["pullup_i0"] * np.exp(scalars["pullup_dibl"] * (supply - source - reference) / vt)
+    return scalars["cells"] * (access_current + pulldown + pullup) * factor
+
+
+def sink_model(scalars, source):
+    vt = thermal_voltage(scalars["temperature_c"])
+    clamp = clamp_current(source, scalars["clamp_i0"], scalars["clamp_threshold_v"], scalars["clamp_slope_factor"], vt)
+    footer = (scalars["footer_i0"] * np.exp(scalars["footer_dibl"] * (source - scalars["footer_reference_v"]) / vt)
+              * drain_factor(source, vt))
+    return clamp + footer
+
+
+def solve_offset(scalars, supply, iterations=60):
+    """Source-line level where the array's current equals the clamp's and the footer's, by bisection."""
+    low, high = 0.0, supply
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        if array_model(scalars, supply, middle) > sink_model(scalars, middle):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def offset_from_rows(rows, supply):
     """Source-line level where the held source carries no current, by linear interpolation of the block run."""
     points = sorted((row["source"], row["held_source"]) for row in rows if abs(row["supply"] - supply) < 1e-6)
