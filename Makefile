@@ -4,13 +4,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STIMULUS := function access power standby wakeup seqwake sequence asleep idle
 ARRAY_BLOCKS := core_connection.sp core_start.sp core_start_awake.sp core_save.ctl core_held.ctl split_loads.sp
+MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CROSSED_BENCHES := seqwake snm offset saoffset split wakeup
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 
 include rtl/seq.mk
 include layout/layout.mk
 
-.PHONY: all build stimulus typ corners crossed test check clean
+.PHONY: all build stimulus typ corners crossed model test check clean
 
 all: build
 
@@ -31,6 +32,11 @@ typ: build
 # the mismatch rows too long for CI; the configuration holds every row, and only these are run
 corners: build
 	$(SIGNOFF) run signoff/sweeps/corners.toml --only spec --items '*_mismatch'
+
+# the model bench at every corner, its figures written beside the transistors' into doc/records.md
+model: build
+	$(SIGNOFF) sim signoff/budlow.toml model --corner $(MODEL_CORNERS) --out build/model
+	$(PYTHON) -m model.record build/model/spec/model doc/records.md
 
 # each block's shortest bench at the crossed corners
 crossed: build
