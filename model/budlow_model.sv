@@ -27,30 +27,27 @@ module budlow_model #(
     localparam real CHARGE = 1.602176634e-19;
     localparam integer ITERATIONS = 60;
     localparam integer POINTS = 8;
-    localparam integer ROWS = POINTS * POINTS;
-    localparam integer SCALARS = 17;
+    localparam integer SCALARS = 18;
 
-    localparam integer SUPPLY_AXIS = 0;
-    localparam integer FRACTION_AXIS = 1;
-    localparam integer AWAKE_AXIS = 2;
+    localparam integer ASLEEP = 0;
+    localparam integer AWAKE = 1;
 
-    localparam integer SWITCH = 0;
-    localparam integer SEQUENCER = 1;
-    localparam integer REST = 2;
+    localparam integer PERIPHERY = 0;
+    localparam integer SWITCH = 1;
+    localparam integer SEQUENCER = 2;
 
     // scalars of the parameter file
     string corner;
     real temperature_c, cells, reference_v;
     real access_i0, pulldown_i0, pullup_i0, slope_factor, body_effect, dibl, pullup_dibl;
-    real clamp_reference_v, clamp_i0, clamp_slope_factor, footer_i0, footer_dibl;
+    real clamp_i0, clamp_threshold_v, clamp_slope_factor, footer_reference_v, footer_i0, footer_dibl;
     real other_i0, other_v;
     real vt;
 
-    // tables, held as ln(I) on sorted axes
-    real axes [0:3*POINTS-1];
-    integer axis_count [0:2];
-    real sleep_ln [0:3*ROWS-1];
-    real awake_ln [0:POINTS-1];
+    // periphery tables on ascending supplies, currents held as ln(I)
+    real supplies [0:2*POINTS-1];
+    real columns [0:6*POINTS-1];
+    integer rows [0:1];
 
     bit loaded = 1'b0;
 
@@ -61,6 +58,11 @@ module budlow_model #(
 
     function automatic real drain_factor(input real v);
         return 1.0 - $exp(-v / vt);
+    endfunction
+
+    // ln(1 + exp(x)), taken as x + ln(1 + exp(-x)) for positive x so that it never overflows
+    function automatic real soft_plus(input real x);
+        return (x > 0.0 ? x : 0.0) + $ln(1.0 + $exp(-$abs(x)));
     endfunction
 
     function automatic real i_access(input real supply, input real vs);
@@ -82,11 +84,12 @@ module budlow_model #(
     endfunction
 
     function automatic real i_clamp(input real vs);
-        return clamp_i0 * $exp((vs - clamp_reference_v) / (clamp_slope_factor * vt)) * drain_factor(vs);
+        return clamp_i0 * soft_plus((vs - clamp_threshold_v) / (2.0 * clamp_slope_factor * vt)) ** 2
+            * drain_factor(vs);
     endfunction
 
     function automatic real i_footer(input real vs);
-        return footer_i0 * $exp(footer_dibl * (vs - clamp_reference_v) / vt) * drain_factor(vs);
+        return footer_i0 * $exp(footer_dibl * (vs - footer_reference_v) / vt) * drain_factor(vs);
     endfunction
 
     function automatic real i_core_other(input real supply);
@@ -95,55 +98,42 @@ module budlow_model #(
 
     // tables
 
-    function automatic real axis_point(input integer axis, input integer index);
-        return axes[axis * POINTS + index];
+    function automatic real supply_point(input integer state, input integer index);
+        return supplies[state * POINTS + index];
     endfunction
 
-    // lower end of the segment that holds x, the end segments extended outside the grid
-    function automatic integer lower(input integer axis, input real x);
-        lower = 0;
-        for (int i = 1; i < axis_count[axis] - 1; i++)
-            if (x >= axis_point(axis, i))
-                lower = i;
+    function automatic integer slot(input integer state, input integer quantity, input integer index);
+        return (3 * state + quantity) * POINTS + index;
     endfunction
 
-    function automatic real weight(input integer axis, input integer index, input real x);
-        return (x - axis_point(axis, index)) / (axis_point(axis, index + 1) - axis_point(axis, index));
+    // linear over the supply, the end segments extended outside the table
+    function automatic real along(input integer state, input integer quantity, input real supply);
+        integer s;
+        real u;
+        s = 0;
+        for (int i = 1; i < rows[state] - 1; i++)
+            if (supply >= supply_point(state, i))
+                s = i;
+        u = (supply - supply_point(state, s)) / (supply_point(state, s + 1) - supply_point(state, s));
+        return (1.0 - u) * columns[slot(state, quantity, s)] + u * columns[slot(state, quantity, s + 1)];
     endfunction
 
-    function automatic real sleep_ln_at(input integer quantity, input integer s, input integer k);
-        return sleep_ln[quantity * ROWS + s * POINTS + k];
+    function automatic real i_sleep(input real supply);
+        return $exp(along(ASLEEP, PERIPHERY, supply));
     endfunction
 
-    function automatic real sleep_table(input integer quantity, input real supply, input real fraction);
-        integer s, k;
-        real u, w;
-        s = lower(SUPPLY_AXIS, supply);
-        k = lower(FRACTION_AXIS, fraction);
-        u = weight(SUPPLY_AXIS, s, supply);
-        w = weight(FRACTION_AXIS, k, fraction);
-        return $exp((1.0 - u) * (1.0 - w) * sleep_ln_at(quantity, s, k) + u * (1.0 - w) * sleep_ln_at(quantity, s + 1, k)
-            + (1.0 - u) * w * sleep_ln_at(quantity, s, k + 1) + u * w * sleep_ln_at(quantity, s + 1, k + 1));
+    function automatic real i_switch(input real supply);
+        return $exp(along(ASLEEP, SWITCH, supply));
+    endfunction
+
+    function automatic real sequencer_supply(input real supply);
+        real level;
+        level = along(ASLEEP, SEQUENCER, supply);
+        return level < 0.0 ? 0.0 : (level > supply ? supply : level);
     endfunction
 
     function automatic real i_awake(input real supply);
-        integer s;
-        real u;
-        s = lower(AWAKE_AXIS, supply);
-        u = weight(AWAKE_AXIS, s, supply);
-        return $exp((1.0 - u) * awake_ln[s] + u * awake_ln[s + 1]);
-    endfunction
-
-    function automatic real i_switch(input real supply, input real fraction);
-        return sleep_table(SWITCH, supply, fraction) * drain_factor((1.0 - fraction) * supply);
-    endfunction
-
-    function automatic real i_sequencer(input real supply, input real fraction);
-        return sleep_table(SEQUENCER, supply, fraction) * drain_factor(fraction * supply);
-    endfunction
-
-    function automatic real i_rest(input real supply, input real fraction);
-        return sleep_table(REST, supply, fraction);
+        return $exp(along(AWAKE, PERIPHERY, supply));
     endfunction
 
     // sleep operating point
@@ -163,25 +153,8 @@ module budlow_model #(
         return 0.5 * (low + high);
     endfunction
 
-    function automatic real sequencer_fraction(input real supply);
-        real low, high, middle;
-        low = 0.0;
-        high = 1.0;
-        repeat (ITERATIONS) begin
-            middle = 0.5 * (low + high);
-            if (i_switch(supply, middle) > i_sequencer(supply, middle))
-                low = middle;
-            else
-                high = middle;
-        end
-        return 0.5 * (low + high);
-    endfunction
-
     function automatic real standby(input real supply);
-        real vs, fraction;
-        vs = offset(supply);
-        fraction = sequencer_fraction(supply);
-        return i_array(supply, vs) + i_core_other(supply) + i_switch(supply, fraction) + i_rest(supply, fraction);
+        return i_array(supply, offset(supply)) + i_core_other(supply) + i_sleep(supply);
     endfunction
 
     function automatic real awake(input real supply);
@@ -201,48 +174,52 @@ module budlow_model #(
         return line;
     endfunction
 
-    function automatic integer find_point(input integer axis, input real x);
-        for (int i = 0; i < axis_count[axis]; i++)
-            if ($abs(axis_point(axis, i) - x) <= 1e-9 * (1.0 + $abs(x)))
-                return i;
-        return -1;
-    endfunction
-
-    // adds x to an axis kept in ascending order, unless it is there already
-    task automatic add_point(input integer axis, input real x, input string path);
-        integer i;
-        if (find_point(axis, x) >= 0)
-            return;
-        if (axis_count[axis] == POINTS)
-            $fatal(1, "budlow_model: %s has more than %0d points on a table axis", path, POINTS);
-        i = axis_count[axis];
-        while (i > 0 && axis_point(axis, i - 1) > x) begin
-            axes[axis * POINTS + i] = axes[axis * POINTS + i - 1];
-            i--;
-        end
-        axes[axis * POINTS + i] = x;
-        axis_count[axis]++;
-    endtask
-
     task automatic require_current(input real value, input string what, input string path);
         if (!(value > 0.0))
             $fatal(1, "budlow_model: %s: %s is %g, a current must be positive", path, what, value);
     endtask
 
+    task automatic add_row(input integer state, input real supply, input real periphery, input string path);
+        if (rows[state] == POINTS)
+            $fatal(1, "budlow_model: %s has more than %0d %s rows", path, POINTS, state == ASLEEP ? "sleep" : "awake");
+        supplies[state * POINTS + rows[state]] = supply;
+        columns[slot(state, PERIPHERY, rows[state])] = $ln(periphery);
+        rows[state]++;
+    endtask
+
+    // sorts the table of one state by supply, then rejects a repeated supply
+    task automatic sort_rows(input integer state, input string path);
+        real swap;
+        string name;
+        name = state == ASLEEP ? "sleep" : "awake";
+        if (rows[state] < 2)
+            $fatal(1, "budlow_model: %s: the %s table needs two supplies at least", path, name);
+        for (int i = 1; i < rows[state]; i++)
+            for (int j = i; j > 0 && supply_point(state, j - 1) > supply_point(state, j); j--) begin
+                swap = supplies[state * POINTS + j];
+                supplies[state * POINTS + j] = supplies[state * POINTS + j - 1];
+                supplies[state * POINTS + j - 1] = swap;
+                for (int q = PERIPHERY; q <= SEQUENCER; q++) begin
+                    swap = columns[slot(state, q, j)];
+                    columns[slot(state, q, j)] = columns[slot(state, q, j - 1)];
+                    columns[slot(state, q, j - 1)] = swap;
+                end
+            end
+        for (int i = 1; i < rows[state]; i++)
+            if (supply_point(state, i) - supply_point(state, i - 1) <= 1e-9 * (1.0 + supply_point(state, i)))
+                $fatal(1, "budlow_model: %s: %s row at %g V given twice", path, name, supply_point(state, i));
+    endtask
+
     task automatic read_parameters(input string path);
         string names [0:SCALARS-1] = '{"temperature_c", "cells", "reference_v", "access_i0", "pulldown_i0",
-            "pullup_i0", "slope_factor", "body_effect", "dibl", "pullup_dibl", "clamp_reference_v", "clamp_i0",
-            "clamp_slope_factor", "footer_i0", "footer_dibl", "other_i0", "other_v"};
+            "pullup_i0", "slope_factor", "body_effect", "dibl", "pullup_dibl", "clamp_i0", "clamp_threshold_v",
+            "clamp_slope_factor", "footer_reference_v", "footer_i0", "footer_dibl", "other_i0", "other_v"};
         real values [0:SCALARS-1];
         bit seen [0:SCALARS-1];
         bit corner_seen;
-        real row_supply [0:ROWS-1], row_fraction [0:ROWS-1], row_switch [0:ROWS-1];
-        real row_sequencer [0:ROWS-1], row_rest [0:ROWS-1];
-        real awake_supply [0:POINTS-1], awake_current [0:POINTS-1];
-        bit filled [0:ROWS-1];
-        integer rows, awake_rows, fd, count, number, index, s, k;
+        integer fd, number, index;
         string line, key, word, extra;
-        real x [0:4];
+        real x [0:3];
 
         fd = $fopen(path, "r");
         if (fd == 0)
@@ -251,8 +228,8 @@ module budlow_model #(
         foreach (seen[i])
             seen[i] = 1'b0;
         corner_seen = 1'b0;
-        rows = 0;
-        awake_rows = 0;
+        rows[ASLEEP] = 0;
+        rows[AWAKE] = 0;
         number = 0;
 
         while ($fgets(line, fd)) begin
@@ -269,32 +246,27 @@ module budlow_model #(
                 corner = word;
                 corner_seen = 1'b1;
             end else if (key == "sleep") begin
-                if ($sscanf(line, "%s %f %f %f %f %f %s", key, x[0], x[1], x[2], x[3], x[4], extra) != 6)
-                    $fatal(1, "budlow_model: %s line %0d: a sleep row takes five numbers", path, number);
-                if (rows == ROWS)
-                    $fatal(1, "budlow_model: %s has more than %0d sleep rows", path, ROWS);
-                if (!(x[0] > 0.0) || !(x[1] > 0.0 && x[1] < 1.0))
-                    $fatal(1, "budlow_model: %s line %0d: supply %g or fraction %g out of range", path, number, x[0], x[1]);
-                require_current(x[2], "T_switch", path);
-                require_current(x[3], "T_sequencer", path);
-                require_current(x[4], "i_rest", path);
-                row_supply[rows] = x[0];
-                row_fraction[rows] = x[1];
-                row_switch[rows] = x[2];
-                row_sequencer[rows] = x[3];
-                row_rest[rows] = x[4];
-                rows++;
+                if ($sscanf(line, "%s %f %f %f %f %s", key, x[0], x[1], x[2], x[3], extra) != 5)
+                    $fatal(1, "budlow_model: %s line %0d: a sleep row takes four numbers", path, number);
+                if (!(x[0] > 0.0))
+                    $fatal(1, "budlow_model: %s line %0d: supply %g out of range", path, number, x[0]);
+                require_current(x[1], $sformatf("line %0d: i_periphery", number), path);
+                require_current(x[3], $sformatf("line %0d: i_switch", number), path);
+                if (!(x[2] >= 0.0 && x[2] < x[0]))
+                    $fatal(1, "budlow_model: %s line %0d: vdd_seq %g outside [0, %g)", path, number, x[2], x[0]);
+                if (!(x[3] < x[1]))
+                    $fatal(1, "budlow_model: %s line %0d: i_switch %g is not a share of i_periphery %g", path,
+                        number, x[3], x[1]);
+                add_row(ASLEEP, x[0], x[1], path);
+                columns[slot(ASLEEP, SWITCH, rows[ASLEEP] - 1)] = $ln(x[3]);
+                columns[slot(ASLEEP, SEQUENCER, rows[ASLEEP] - 1)] = x[2];
             end else if (key == "awake") begin
                 if ($sscanf(line, "%s %f %f %s", key, x[0], x[1], extra) != 3)
                     $fatal(1, "budlow_model: %s line %0d: an awake row takes two numbers", path, number);
-                if (awake_rows == POINTS)
-                    $fatal(1, "budlow_model: %s has more than %0d awake rows", path, POINTS);
                 if (!(x[0] > 0.0))
                     $fatal(1, "budlow_model: %s line %0d: supply %g out of range", path, number, x[0]);
-                require_current(x[1], "i_awake", path);
-                awake_supply[awake_rows] = x[0];
-                awake_current[awake_rows] = x[1];
-                awake_rows++;
+                require_current(x[1], $sformatf("line %0d: i_periphery", number), path);
+                add_row(AWAKE, x[0], x[1], path);
             end else begin
                 index = -1;
                 for (int i = 0; i < SCALARS; i++)
@@ -328,13 +300,14 @@ module budlow_model #(
         body_effect = values[7];
         dibl = values[8];
         pullup_dibl = values[9];
-        clamp_reference_v = values[10];
-        clamp_i0 = values[11];
+        clamp_i0 = values[10];
+        clamp_threshold_v = values[11];
         clamp_slope_factor = values[12];
-        footer_i0 = values[13];
-        footer_dibl = values[14];
-        other_i0 = values[15];
-        other_v = values[16];
+        footer_reference_v = values[13];
+        footer_i0 = values[14];
+        footer_dibl = values[15];
+        other_i0 = values[16];
+        other_v = values[17];
 
         if (!(temperature_c > -273.15) || !(cells > 0.0) || !(slope_factor > 0.0) || !(clamp_slope_factor > 0.0)
                 || !(other_v > 0.0))
@@ -347,42 +320,8 @@ module budlow_model #(
         require_current(other_i0, "other_i0", path);
         vt = BOLTZMANN * (temperature_c + 273.15) / CHARGE;
 
-        // sleep grid, every supply with the same fractions
-        foreach (axis_count[i])
-            axis_count[i] = 0;
-        for (int r = 0; r < rows; r++) begin
-            add_point(SUPPLY_AXIS, row_supply[r], path);
-            add_point(FRACTION_AXIS, row_fraction[r], path);
-        end
-        if (axis_count[SUPPLY_AXIS] < 2 || axis_count[FRACTION_AXIS] < 2)
-            $fatal(1, "budlow_model: %s: the sleep grid needs two supplies and two fractions at least", path);
-        if (rows != axis_count[SUPPLY_AXIS] * axis_count[FRACTION_AXIS])
-            $fatal(1, "budlow_model: %s: %0d sleep rows on %0d supplies and %0d fractions, not a full grid",
-                path, rows, axis_count[SUPPLY_AXIS], axis_count[FRACTION_AXIS]);
-        foreach (filled[i])
-            filled[i] = 1'b0;
-        for (int r = 0; r < rows; r++) begin
-            s = find_point(SUPPLY_AXIS, row_supply[r]);
-            k = find_point(FRACTION_AXIS, row_fraction[r]);
-            if (filled[s * POINTS + k])
-                $fatal(1, "budlow_model: %s: sleep row at %g V and fraction %g given twice", path,
-                    row_supply[r], row_fraction[r]);
-            filled[s * POINTS + k] = 1'b1;
-            sleep_ln[SWITCH * ROWS + s * POINTS + k] = $ln(row_switch[r]);
-            sleep_ln[SEQUENCER * ROWS + s * POINTS + k] = $ln(row_sequencer[r]);
-            sleep_ln[REST * ROWS + s * POINTS + k] = $ln(row_rest[r]);
-        end
-
-        // awake table
-        for (int r = 0; r < awake_rows; r++) begin
-            if (find_point(AWAKE_AXIS, awake_supply[r]) >= 0)
-                $fatal(1, "budlow_model: %s: awake row at %g V given twice", path, awake_supply[r]);
-            add_point(AWAKE_AXIS, awake_supply[r], path);
-        end
-        if (axis_count[AWAKE_AXIS] < 2)
-            $fatal(1, "budlow_model: %s: the awake table needs two supplies at least", path);
-        for (int r = 0; r < awake_rows; r++)
-            awake_ln[find_point(AWAKE_AXIS, awake_supply[r])] = $ln(awake_current[r]);
+        sort_rows(ASLEEP, path);
+        sort_rows(AWAKE, path);
     endtask
 
     initial begin
@@ -421,7 +360,7 @@ module budlow_model #(
         if (loaded) begin
             if (latch === 1'b1) begin
                 vssc = offset(vdd);
-                vdd_seq = sequencer_fraction(vdd) * vdd;
+                vdd_seq = sequencer_supply(vdd);
                 i_supply = standby(vdd);
             end else begin
                 vssc = 0.0;

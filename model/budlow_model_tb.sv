@@ -74,7 +74,7 @@ module budlow_model_tb;
     endtask
 
     initial begin
-        real fraction, awake_current;
+        real awake_current;
 
         if (!$value$plusargs("vdd=%f", vdd))
             $fatal(1, "budlow_model_tb: no supply, give +vdd=VOLTS");
@@ -127,7 +127,6 @@ module budlow_model_tb;
         // figures, CLK stopped
         #(20 * PERIOD);
         check_asleep("with CLK stopped");
-        fraction = vdd_seq / vdd;
         show("standby_na", i_supply * 1e9);
         show("offset_mv", vssc * 1e3);
         show("vdd_seq_mv", vdd_seq * 1e3);
@@ -135,8 +134,8 @@ module budlow_model_tb;
         show("reduction", macro.i_array(vdd, 0.0) / macro.i_array(vdd, vssc));
         show("i_array_na", macro.i_array(vdd, vssc) * 1e9);
         show("i_sink_na", (macro.i_clamp(vssc) + macro.i_footer(vssc)) * 1e9);
-        show("i_switch_na", macro.i_switch(vdd, fraction) * 1e9);
-        show("i_rest_na", macro.i_rest(vdd, fraction) * 1e9);
+        show("i_switch_na", macro.i_switch(vdd) * 1e9);
+        show("i_rest_na", (macro.i_sleep(vdd) - macro.i_switch(vdd)) * 1e9);
 
         // wake with CLK back within one period, then read back
         SLEEP = 1'b0;

@@ -2,12 +2,18 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path[:0] = [str(ROOT), str(CASES)]
+
+import model_generate as cases  # noqa: E402
+from model import fit  # noqa: E402
+
 EXAMPLE = CASES / "model_params_example.txt"
 CLOSED_FORM = CASES / "model_params_closed_form.txt"
 SOURCES = [ROOT / "model" / "budlow_model_tb.sv", ROOT / "model" / "budlow_model.sv", ROOT / "rtl" / "budlow_seq.sv"]
@@ -78,10 +84,16 @@ def array_and_sink(p, vdd, vs):
         p["access_i0"] * gate(1 + p["body_effect"] + p["dibl"])
         + p["pulldown_i0"] * gate(p["body_effect"] + p["dibl"])
         + p["pullup_i0"] * math.exp(p["pullup_dibl"] * (vdd - vs - p["reference_v"]) / vt))
+    clamp = math.log1p(math.exp((vs - p["clamp_threshold_v"]) / (2 * p["clamp_slope_factor"] * vt))) ** 2
     sink = drain(vs) * (
-        p["clamp_i0"] * math.exp((vs - p["clamp_reference_v"]) / (p["clamp_slope_factor"] * vt))
-        + p["footer_i0"] * math.exp(p["footer_dibl"] * (vs - p["clamp_reference_v"]) / vt))
+        p["clamp_i0"] * clamp
+        + p["footer_i0"] * math.exp(p["footer_dibl"] * (vs - p["footer_reference_v"]) / vt))
     return array, sink
+
+
+def rows(params, state):
+    return [[float(word) for word in line.split()[1:]]
+            for line in Path(params).read_text().splitlines() if line.startswith(state + " ")]
 
 
 def test_figures_parser():
@@ -103,6 +115,7 @@ def test_example(bench, vdd):
     assert result["failures"] == 0
     assert result["checks"] == 30
     assert 0 < result["vdd_seq_mv"] < 1000 * vdd
+    assert 0 < result["i_switch_na"] < result["i_rest_na"]
     assert result["standby_na"] < result["awake_na"]
 
 
@@ -118,34 +131,68 @@ def test_example_follows_the_array_equations(bench):
     assert array_and_sink(p, vdd, vs + 0.0005)[0] < array_and_sink(p, vdd, vs + 0.0005)[1]
     assert result["reduction"] == pytest.approx(array_and_sink(p, vdd, 0)[0] / array, rel=1e-4)
 
+    # 1.32 V is a row of both tables
+    other = p["other_i0"] * math.exp((vdd - p["reference_v"]) / p["other_v"])
+    asleep, = [row for row in rows(EXAMPLE, "sleep") if row[0] == vdd]
+    awake, = [row for row in rows(EXAMPLE, "awake") if row[0] == vdd]
+    assert result["vdd_seq_mv"] == pytest.approx(asleep[2] * 1e3, rel=1e-5)
+    assert result["i_switch_na"] == pytest.approx(asleep[3] * 1e9, rel=1e-5)
+    assert result["i_rest_na"] == pytest.approx((asleep[1] - asleep[3]) * 1e9, rel=1e-5)
+    assert result["standby_na"] == pytest.approx((array + other + asleep[1]) * 1e9, rel=1e-4)
+    assert result["awake_na"] == pytest.approx((array_and_sink(p, vdd, 0)[0] + other + awake[1]) * 1e9, rel=1e-4)
 
-@pytest.mark.parametrize("vdd", [1.32, 0.7])
+
+def test_example_figures(bench):
+    result = simulate(bench, EXAMPLE, 1.32)
+    assert 220 < result["offset_mv"] < 250
+    assert 110 < result["standby_na"] < 125
+
+
+# 1.32 V lies above both tables, 0.7 V inside the sleep table and on an awake row, 0.65 V below the
+# awake table
+@pytest.mark.parametrize("vdd", [1.32, 0.7, 0.65])
 def test_closed_form(bench, vdd):
     p = scalars(CLOSED_FORM)
     vt = BOLTZMANN * (p["temperature_c"] + 273.15) / CHARGE
-    n, m = p["slope_factor"], p["clamp_slope_factor"]
-    offset = ((math.log(p["cells"] * p["access_i0"] / p["clamp_i0"]) + p["clamp_reference_v"] / (m * vt))
-              / (1 / (n * vt) + 1 / (m * vt)))
+    array = p["cells"] * p["pulldown_i0"]
+    ratio = math.sqrt(array / p["clamp_i0"])
+    offset = p["clamp_threshold_v"] + 2 * p["clamp_slope_factor"] * vt * math.log(math.expm1(ratio))
     result = simulate(bench, CLOSED_FORM, vdd)
-    assert result["offset_mv"] == pytest.approx(offset * 1000, abs=0.1)
+    assert result["offset_mv"] == pytest.approx(offset * 1000, abs=0.01)
+    assert result["i_array_na"] == pytest.approx(array * 1e9, rel=1e-4)
+    assert result["i_sink_na"] == pytest.approx(array * 1e9, rel=1e-4)
 
-    def array(vs):
-        return p["cells"] * p["access_i0"] * math.exp(-vs / (n * vt)) * (1 - math.exp(-(vdd - vs) / vt))
-
-    fraction = vt * math.log(2) / vdd
     other = p["other_i0"] * math.exp((vdd - p["reference_v"]) / p["other_v"])
-    switch = 2e-9 * (1 - math.exp(-(1 - fraction) * vdd / vt))
-    rest = 40e-9 * math.exp((vdd - 1.32) / 0.25 + (fraction - 0.5) / 0.4)
-    awake = 30e-9 * math.exp((vdd - 1.32) / 0.3)
-    vs = result["offset_mv"] / 1000
-    assert result["vdd_seq_mv"] == pytest.approx(fraction * vdd * 1000, abs=1e-3)
-    assert result["i_array_na"] == pytest.approx(array(vs) * 1e9, rel=1e-4)
-    assert result["i_switch_na"] == pytest.approx(switch * 1e9, rel=1e-4)
-    assert result["i_rest_na"] == pytest.approx(rest * 1e9, rel=1e-4)
-    assert result["standby_na"] == pytest.approx((array(vs) + other + switch + rest) * 1e9, rel=1e-4)
-    assert result["awake_na"] == pytest.approx((array(0) + other + awake) * 1e9, rel=1e-4)
-    assert result["reduction"] == pytest.approx(array(0) / array(vs), rel=1e-4)
+    asleep = cases.closed_form_asleep(vdd)
+    switch = cases.closed_form_switch(vdd)
+    assert result["vdd_seq_mv"] == pytest.approx(cases.closed_form_sequencer(vdd) * 1000, abs=1e-4)
+    assert result["i_switch_na"] == pytest.approx(switch * 1e9, rel=1e-5)
+    assert result["i_rest_na"] == pytest.approx((asleep - switch) * 1e9, rel=1e-5)
+    assert result["standby_na"] == pytest.approx((array + other + asleep) * 1e9, rel=1e-4)
+    assert result["awake_na"] == pytest.approx((array + other + cases.closed_form_awake(vdd)) * 1e9, rel=1e-4)
+    assert result["reduction"] == pytest.approx(1, rel=1e-4)
     assert result["failures"] == 0
+
+
+def test_sequencer_supply_clipped_at_ground(bench):
+    assert cases.closed_form_sequencer(0.45) < 0
+    result = simulate(bench, CLOSED_FORM, 0.45)
+    assert result["vdd_seq_mv"] == 0
+    assert result["failures"] == 0
+
+
+def test_fitter_file_reads_the_same(bench, tmp_path):
+    text = EXAMPLE.read_text()
+    fitted = {
+        "corner": re.search(r"^corner (\S+)$", text, re.M)[1],
+        "scalars": scalars(EXAMPLE),
+        "asleep": [{"supply": s, "total": total, "sequencer_supply": sequencer, "switch": switch}
+                   for s, total, sequencer, switch in rows(EXAMPLE, "sleep")],
+        "awake": [{"supply": s, "total": total} for s, total in rows(EXAMPLE, "awake")],
+    }
+    params = tmp_path / "params.txt"
+    fit.write(params, fitted)
+    assert simulate(bench, params, 1.32) == simulate(bench, EXAMPLE, 1.32)
 
 
 def test_standby_rises_with_supply(bench):
@@ -159,29 +206,50 @@ def edit(text, old, new):
 
 
 EXAMPLE_TEXT = EXAMPLE.read_text()
+SLEEP_ROWS = [line for line in EXAMPLE_TEXT.splitlines() if line.startswith("sleep ")]
+AWAKE_ROWS = [line for line in EXAMPLE_TEXT.splitlines() if line.startswith("awake ")]
+
+
+def without(prefix, keep):
+    return "\n".join(line for line in EXAMPLE_TEXT.splitlines() if not line.startswith(prefix) or keep in line) + "\n"
+
+
 BROKEN = {
-    "missing_key": edit(EXAMPLE_TEXT, "footer_dibl 0.08\n", ""),
-    "missing_corner": edit(EXAMPLE_TEXT, "corner ff_hot\n", ""),
-    "unknown_key": EXAMPLE_TEXT + "gain 2\n",
-    "repeated_key": EXAMPLE_TEXT + "cells 128\n",
-    "trailing_word": edit(EXAMPLE_TEXT, "cells 256", "cells 256 cells"),
-    "zero_current": edit(EXAMPLE_TEXT, "clamp_i0 8e-08", "clamp_i0 0"),
-    "negative_table_current": edit(EXAMPLE_TEXT, "sleep 1.08 0.3 ", "sleep 1.08 0.3 -"),
-    "short_row": edit(EXAMPLE_TEXT, "awake 0.6 ", "awake "),
-    "repeated_row": EXAMPLE_TEXT + [line for line in EXAMPLE_TEXT.splitlines() if line.startswith("sleep")][0] + "\n",
-    "one_fraction": "\n".join(line for line in EXAMPLE_TEXT.splitlines()
-                              if not line.startswith("sleep") or " 0.05 " in line) + "\n",
-    "empty": "",
+    "missing_key": (edit(EXAMPLE_TEXT, "footer_dibl 0.0545\n", ""), "has no footer_dibl"),
+    "missing_corner": (edit(EXAMPLE_TEXT, "corner ff_hot\n", ""), "has no corner"),
+    "unknown_key": (EXAMPLE_TEXT + "clamp_reference_v 0.3\n", "unknown key clamp_reference_v"),
+    "repeated_key": (EXAMPLE_TEXT + "cells 128\n", "cells given twice"),
+    "trailing_word": (edit(EXAMPLE_TEXT, "cells 256", "cells 256 cells"), "cells takes one number"),
+    "zero_current": (edit(EXAMPLE_TEXT, "clamp_i0 1.59e-06", "clamp_i0 0"), "clamp_i0 is 0"),
+    "negative_table_current": (edit(EXAMPLE_TEXT, "sleep 1.08 ", "sleep 1.08 -"), "i_periphery is -6.11e-08"),
+    "zero_switch": (edit(EXAMPLE_TEXT, "0.0031 1.04e-09", "0.0031 0"), "i_switch is 0"),
+    "switch_above_periphery": (edit(EXAMPLE_TEXT, "0.0031 1.04e-09", "0.0031 6.2e-08"), "not a share"),
+    "negative_sequencer_supply": (edit(EXAMPLE_TEXT, " 0.0031 ", " -0.0031 "), "vdd_seq -0.0031 outside"),
+    "sequencer_supply_at_vdd": (edit(EXAMPLE_TEXT, " 0.0031 ", " 1.08 "), "vdd_seq 1.08 outside"),
+    "short_row": (edit(EXAMPLE_TEXT, "awake 0.6 ", "awake "), "an awake row takes two numbers"),
+    "long_row": (edit(EXAMPLE_TEXT, "sleep 0.6 ", "sleep 0.6 0.15 "), "a sleep row takes four numbers"),
+    "repeated_sleep_row": (EXAMPLE_TEXT + SLEEP_ROWS[0] + "\n", "sleep row at 1.32 V given twice"),
+    "repeated_awake_row": (EXAMPLE_TEXT + AWAKE_ROWS[-1] + "\n", "awake row at 0.6 V given twice"),
+    "one_sleep_supply": (without("sleep ", "sleep 0.96 "), "sleep table needs two supplies"),
+    "one_awake_supply": (without("awake ", "awake 0.96 "), "awake table needs two supplies"),
+    "no_sleep_table": ("".join(line for line in EXAMPLE_TEXT.splitlines(keepends=True) if not line.startswith("sleep ")),
+                       "sleep table needs two supplies"),
+    "nine_sleep_supplies": (EXAMPLE_TEXT + "sleep 1.44 8.1e-08 0.0034 1.3e-09\nsleep 0.48 4.8e-08 0.0026 7.5e-10\n",
+                            "more than 8 sleep rows"),
+    "nine_awake_supplies": (EXAMPLE_TEXT + "awake 1.44 2.9e-07\nawake 0.48 1.27e-07\n", "more than 8 awake rows"),
+    "empty": ("", "has no corner"),
 }
 
 
 @pytest.mark.parametrize("name", sorted(BROKEN))
 def test_broken_parameters(bench, name, tmp_path):
+    text, message = BROKEN[name]
     params = tmp_path / "params.txt"
-    params.write_text(BROKEN[name])
+    params.write_text(text)
     result = run(bench, f"+params={params}", "+vdd=1.32")
     assert result.returncode != 0
     assert "budlow_model:" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
     assert "standby_na" not in result.stdout
 
 
