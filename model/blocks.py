@@ -1,9 +1,10 @@
 """Block simulations that the macro model takes its parameters from.
 
 The core runs alone in sleep with its source line held at each level of a
-sweep, and the periphery runs without the core, asleep with the sequencer's
-supply held at fractions of VDD and awake with CLK stopped.  Every supply of
-SUPPLIES and the corner's own is simulated.
+sweep, at every supply of SUPPLIES and the corner's own.  The periphery runs
+without the core, asleep and awake with CLK stopped: a run from power-up sets
+its latches, and a DC sweep from that state solves it down the supply, the
+sequencer's supply settling where its switch and its own leakage meet.
 """
 import math
 import re
@@ -26,7 +27,6 @@ START_NS = 400.0
 MAXSTEP_NS = 20.0
 SUPPLY_STEP = 0.12
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BlockError(Exception):
