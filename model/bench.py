@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from model import blocks, fit, reference
@@ -65,6 +64,12 @@ def run_model(folder, parameters, vdd):
     return figures(result.stdout, MODEL_FIGURES)
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -72,10 +77,10 @@ def main():
     vdd, temperature = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     seconds = {}
 
-    start = time.process_time()
+    start = cpu_seconds()
     core = blocks.core(folder, header, netlist, vdd)
     asleep, awake = blocks.periphery(folder, header, netlist, vdd)
-    seconds["blocks"] = time.process_time() - start
+    seconds["blocks"] = cpu_seconds() - start
 
     fitted = fit.parameters(core, asleep, awake, temperature, env["SIGNOFF_CORNER"])
     parameters = folder / "model_parameters.txt"
@@ -84,9 +89,9 @@ def main():
     if model["failures"] != 0:
         raise BenchError(f"the model's bench counted {model['failures']:.0f} failures")
 
-    start = time.process_time()
+    start = cpu_seconds()
     transistors = reference.run(folder, header, netlist, vdd)
-    seconds["transistors"] = time.process_time() - start
+    seconds["transistors"] = cpu_seconds() - start
 
     error = fit.error_pct(model["standby_na"], transistors["standby_na"])
     record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temperature_c": temperature, "model": model,
@@ -108,6 +113,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, blocks.BlockError, fit.FitError, reference.ReferenceError, OSError) as error:
+    except (BenchError, blocks.BlockError, fit.FitError, reference.ReferenceRunError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

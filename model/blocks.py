@@ -89,6 +89,38 @@ def sink_probes(netlist_text, path="xcore"):
     return clamps, footers
 
 
+def pullup_probes(netlist_text, path="xcore"):
+    """Probes of the off pull-up of every cell: the PMOS from VDD to the node that the pattern holds low."""
+    library = source_line.subcircuits(netlist_text)
+    ports, _ = library["core"]
+    low = {}
+    for _, _, cell, stored in array_blocks.cells(""):
+        low[f"{cell}_qb" if stored else f"{cell}_q"] = cell
+    found = {}
+    for instance, model, (drain, _, source, _) in source_line.devices(library, "core", ports, path):
+        if model != "sg13_lv_pmos" or "vdd" not in (drain, source):
+            continue
+        node = source if drain == "vdd" else drain
+        if node in low:
+            if low[node] in found:
+                raise BlockError(f"cell {low[node]} has two pull-ups on its low node")
+            found[low[node]] = source_line.probe(instance, model)
+    if len(found) != CELLS:
+        raise BlockError(f"found the off pull-ups of {len(found)} of {CELLS} cells")
+    return [found[cell] for cell in sorted(found)]
+
+
+def probe_sum(name, probes, per_line=8):
+    """Save and sum lines for many probes, short enough for ngspice's line length."""
+    lines = []
+    for start in range(0, len(probes), per_line):
+        lines.append("save " + " ".join(probes[start:start + per_line]))
+    sums = [f"let {name} = 0"]
+    for start in range(0, len(probes), per_line):
+        sums.append(f"let {name} = {name} + " + " + ".join(probes[start:start + per_line]))
+    return lines, sums
+
+
 def footer_gate_nets(netlist_text):
     """Footer gate and buffer nets of the core, as the extraction or the schematic names them."""
     lowered = netlist_text.lower()
@@ -122,7 +154,7 @@ def held_lines(supply):
     return lines
 
 
-def core_sweeps(levels_by_supply):
+def core_sweeps(levels_by_supply, pullup_sums):
     lines = []
     for supply, levels in levels_by_supply:
         lines += [
@@ -138,8 +170,9 @@ def core_sweeps(levels_by_supply):
             "  let footer = footer + $probe",
             "end",
         ]
+        lines += pullup_sums
         lines += held_lines(supply)
-        lines.append(f"wrdata core_{supply:.3f}.txt i(vcore) i(vbitline) i(vforce) clamp footer held")
+        lines.append(f"wrdata core_{supply:.3f}.txt i(vcore) i(vbitline) i(vforce) clamp footer pullup held")
         lines.append("destroy all")
     return lines
 
@@ -171,11 +204,11 @@ def read_table(path, columns):
 
 def core_rows(folder, levels_by_supply):
     """Per supply and source level: currents into the core from VDD and the bitlines, the held
-    source's current, the clamp's and the footer's, and the cells held."""
+    source's current, the clamp's, the footer's and the off pull-ups', and the cells held."""
     found = []
     for supply, levels in levels_by_supply:
         rows = read_table(folder / f"core_{supply:.3f}.txt",
-                          ["v-sweep", "i(vcore)", "i(vbitline)", "i(vforce)", "clamp", "footer", "held"])
+                          ["v-sweep", "i(vcore)", "i(vbitline)", "i(vforce)", "clamp", "footer", "pullup", "held"])
         if len(rows) != len(levels):
             raise BlockError(f"core run at {supply} V gave {len(rows)} levels, not {len(levels)}")
         for level, row in zip(levels, rows):
@@ -187,7 +220,7 @@ def core_rows(folder, levels_by_supply):
             found.append({
                 "supply": supply, "source": level,
                 "vdd": -row["i(vcore)"], "bitline": -row["i(vbitline)"], "held_source": row["i(vforce)"],
-                "clamp": row["clamp"], "footer": row["footer"],
+                "clamp": row["clamp"], "footer": row["footer"], "pullup": row["pullup"],
             })
     return found
 
@@ -195,12 +228,13 @@ def core_rows(folder, levels_by_supply):
 def core(folder, header, netlist, corner_vdd):
     text = Path(netlist).read_text()
     clamps, footers = sink_probes(text)
+    saves, sums = probe_sum("pullup", pullup_probes(text))
     (folder / "core_nodeset.sp").write_text("\n".join(core_nodeset(text)) + "\n")
     levels_by_supply = [(supply, source_levels(supply)) for supply in supplies(corner_vdd)]
     template = (ROOT / "benches/model/core_sweep.sp").read_text()
     deck = fill(template, HEADER=header, NETLIST=netlist, ROOT=ROOT, FOLDER=folder,
-                CLAMP=" ".join(clamps), FOOTER=" ".join(footers),
-                SWEEPS="\n".join(core_sweeps(levels_by_supply)))
+                CLAMP=" ".join(clamps), FOOTER=" ".join(footers), PULLUP_SAVES="\n".join(saves),
+                SWEEPS="\n".join(core_sweeps(levels_by_supply, sums)))
     run_ngspice(folder, "core_sweep", deck)
     return core_rows(folder, levels_by_supply)
 

@@ -18,8 +18,11 @@ REFERENCE_V = 1.2
 FOOTER_REFERENCE_V = 0.3
 CELLS = 256
 
-# access points whose channel current stands clear of the bitline junctions
-CHANNEL_OVER_JUNCTION = 3.0
+# access points whose channel current stands clear of the bitline junctions' drift with the source line
+CHANNEL_OVER_JUNCTION = 0.2
+JUNCTION_PASSES = 4
+# pull-down points where it carries a fair share of the array's current
+PULLDOWN_SHARE = 0.05
 ITERATIONS = 200
 
 
@@ -57,17 +60,28 @@ def _table(rows, key):
 
 
 def access(rows, vt):
-    """ln(i_access) = ln(access_i0) + slope_source*vs + slope_supply*(vdd - reference) + ln D(vdd - vs)."""
+    """ln(i_access) = ln(access_i0) + slope_source*vs + slope_supply*(vdd - reference) + ln D(vdd - vs).
+
+    The bitlines also leak through their junctions, which the top source level
+    shows nearly alone; what the fit puts through the access devices there is
+    taken back out, and the fit repeated.
+    """
     supply, source, bitline = (_table(rows, key) for key in ("supply", "source", "bitline"))
-    junction = np.array([bitline[(supply == s)][np.argmax(source[supply == s])] for s in supply])
-    channel = bitline - junction
-    keep = channel > CHANNEL_OVER_JUNCTION * junction
-    if keep.sum() < 4:
-        raise FitError("fewer than four points where the access devices' current stands clear of the junctions")
-    per_cell = _positive(channel[keep] / CELLS, "the access current")
-    target = np.log(per_cell) - np.log(drain_factor(supply[keep] - source[keep], vt))
-    (ln_i0, slope_source, slope_supply), residual = _least_squares(
-        [np.ones(keep.sum()), source[keep], supply[keep] - REFERENCE_V], target, "access")
+    top = np.array([source[supply == s].max() for s in supply])
+    at_top = np.array([bitline[(supply == s) & (source == t)][0] for s, t in zip(supply, top)])
+    channel_at_top = np.zeros_like(at_top)
+    for _ in range(JUNCTION_PASSES):
+        junction = at_top - channel_at_top
+        channel = bitline - junction
+        keep = channel > CHANNEL_OVER_JUNCTION * junction
+        if keep.sum() < 4:
+            raise FitError("fewer than four points where the access devices' current stands clear of the junctions")
+        per_cell = _positive(channel[keep] / CELLS, "the access current")
+        target = np.log(per_cell) - np.log(drain_factor(supply[keep] - source[keep], vt))
+        (ln_i0, slope_source, slope_supply), residual = _least_squares(
+            [np.ones(keep.sum()), source[keep], supply[keep] - REFERENCE_V], target, "access")
+        channel_at_top = CELLS * np.exp(ln_i0 + slope_source * top + slope_supply * (supply - REFERENCE_V)) \
+            * drain_factor(supply - top, vt)
     if slope_source >= 0:
         raise FitError("the access current does not fall as the source line rises")
     return {"ln_i0": ln_i0, "slope_source": slope_source, "slope_supply": slope_supply,
@@ -77,15 +91,6 @@ def access(rows, vt):
 def array_current(rows):
     """Current of the array into the source line: the held source's, the clamp's and the footer's."""
     return _table(rows, "held_source") + _table(rows, "clamp") + _table(rows, "footer")
-
-
-def _cell_model(theta, supply, source, fit_access, vt):
-    ln_pulldown, slope_factor, ln_pullup, pullup_dibl = theta
-    slope = fit_access["slope_source"] + 1.0 / (slope_factor * vt)
-    factor = drain_factor(supply - source, vt)
-    pulldown = np.exp(ln_pulldown + slope * source + fit_access["slope_supply"] * (supply - REFERENCE_V))
-    pullup = np.exp(ln_pullup + pullup_dibl * (supply - source - REFERENCE_V) / vt)
-    return (pulldown + pullup) * factor
 
 
 def _levenberg_marquardt(residual, theta, what):
@@ -122,32 +127,46 @@ def _levenberg_marquardt(residual, theta, what):
     return theta
 
 
-def cells(rows, fit_access, vt):
-    """Pull-down and pull-up of a cell: what the array carries beside its access devices."""
+def _access_model(fit_access, supply, source, vt):
+    return np.exp(fit_access["ln_i0"] + fit_access["slope_source"] * source
+                  + fit_access["slope_supply"] * (supply - REFERENCE_V)) * drain_factor(supply - source, vt)
+
+
+def pullups(rows, vt):
+    """ln(i_pullup) = ln(pullup_i0) + pullup_dibl*(vdd - vs - reference)/vt + ln D(vdd - vs), from the off pull-ups' probes."""
     supply, source = _table(rows, "supply"), _table(rows, "source")
-    access_model = np.exp(fit_access["ln_i0"] + fit_access["slope_source"] * source
-                          + fit_access["slope_supply"] * (supply - REFERENCE_V)) * drain_factor(supply - source, vt)
-    rest = _positive(array_current(rows) / CELLS - access_model, "the pull-down and pull-up current")
-    target = np.log(rest)
+    per_cell = _positive(_table(rows, "pullup") / CELLS, "the pull-up current")
+    (ln_i0, slope), residual = _least_squares(
+        [np.ones(supply.size), supply - source - REFERENCE_V],
+        np.log(per_cell) - np.log(drain_factor(supply - source, vt)), "pull-up")
+    return {"ln_i0": ln_i0, "pullup_dibl": slope * vt, "error": float(np.max(np.abs(residual)))}
 
-    def residual(theta):
-        return np.log(_cell_model(theta, supply, source, fit_access, vt)) - target
 
-    # start from the lowest and highest source levels, where the pull-down and the pull-up lead
-    top = source == source.max()
-    start = [math.log(rest[source == 0].mean()), 1.3, math.log(rest[top].mean()), 0.05]
-    best = None
-    for slope_factor in (1.1, 1.3, 1.6, 2.0):
-        start[1] = slope_factor
-        theta = _levenberg_marquardt(residual, start, "pull-down and pull-up")
-        cost = float(np.sum(residual(theta) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, theta)
-    theta = best[1]
-    if not 0.5 < theta[1] < 5.0:
-        raise FitError(f"the slope factor came out at {theta[1]:.3f}")
-    return {"ln_pulldown": theta[0], "slope_factor": theta[1], "ln_pullup": theta[2], "pullup_dibl": theta[3],
-            "error": float(np.max(np.abs(residual(theta))))}
+def pulldowns(rows, fit_access, vt):
+    """ln(i_pulldown) = ln(pulldown_i0) + slope_source*vs + slope_supply*(vdd - reference) + ln D(vdd - vs).
+
+    The pull-down is what the array carries beside its access devices and its
+    off pull-ups, kept where it is a fair share of the array's current.
+    """
+    supply, source = _table(rows, "supply"), _table(rows, "source")
+    array = array_current(rows) / CELLS
+    rest = array - _access_model(fit_access, supply, source, vt) - _table(rows, "pullup") / CELLS
+    keep = rest > PULLDOWN_SHARE * array
+    if keep.sum() < 4:
+        raise FitError("fewer than four points where the pull-downs carry a fair share of the array's current")
+    target = np.log(_positive(rest[keep], "the pull-down current")) - np.log(drain_factor(supply[keep] - source[keep], vt))
+    (ln_i0, slope_source, slope_supply), residual = _least_squares(
+        [np.ones(keep.sum()), source[keep], supply[keep] - REFERENCE_V], target, "pull-down")
+    if slope_source <= fit_access["slope_source"]:
+        raise FitError("the pull-down current falls as fast as the access current with the source line")
+    return {"ln_i0": ln_i0, "slope_source": slope_source, "slope_supply": slope_supply,
+            "error": float(np.max(np.abs(residual)))}
+
+
+def array_error(rows, scalars):
+    """Worst relative error of the modelled array current at the block points, as ln."""
+    modelled = np.array([array_model(scalars, row["supply"], row["source"]) for row in rows])
+    return float(np.max(np.abs(np.log(modelled / _positive(array_current(rows), "the array current")))))
 
 
 def clamp_current(source, clamp_i0, clamp_threshold_v, clamp_slope_factor, vt):
@@ -194,18 +213,23 @@ def parameters(core_rows, asleep, awake, temperature_c, corner):
     """Every parameter of the model's file, and the worst relative error of each fit."""
     vt = thermal_voltage(temperature_c)
     fit_access = access(core_rows, vt)
-    fit_cells = cells(core_rows, fit_access, vt)
+    fit_pullup = pullups(core_rows, vt)
+    fit_pulldown = pulldowns(core_rows, fit_access, vt)
     fit_sink = sink(core_rows, vt)
     fit_other = core_other(core_rows)
-    slope_factor = fit_cells["slope_factor"]
-    dibl = fit_access["slope_supply"] * slope_factor * vt
-    body_effect = -fit_access["slope_source"] * slope_factor * vt - 1.0 - dibl
+    # the access device's gate-source voltage is the one term the pull-down lacks, so the
+    # difference of their slopes against the source line is 1/(n vt)
+    slope_factor = 1.0 / ((fit_pulldown["slope_source"] - fit_access["slope_source"]) * vt)
+    dibl = fit_pulldown["slope_supply"] * slope_factor * vt
+    body_effect = -fit_pulldown["slope_source"] * slope_factor * vt - dibl
+    if not 0.5 < slope_factor < 5.0:
+        raise FitError(f"the slope factor came out at {slope_factor:.3f}")
     scalars = {
         "temperature_c": temperature_c, "cells": CELLS, "reference_v": REFERENCE_V,
         "access_i0": math.exp(fit_access["ln_i0"]),
-        "pulldown_i0": math.exp(fit_cells["ln_pulldown"]), "pullup_i0": math.exp(fit_cells["ln_pullup"]),
+        "pulldown_i0": math.exp(fit_pulldown["ln_i0"]), "pullup_i0": math.exp(fit_pullup["ln_i0"]),
         "slope_factor": slope_factor, "body_effect": body_effect, "dibl": dibl,
-        "pullup_dibl": fit_cells["pullup_dibl"],
+        "pullup_dibl": fit_pullup["pullup_dibl"],
         "clamp_i0": fit_sink["clamp_i0"], "clamp_threshold_v": fit_sink["clamp_threshold_v"],
         "clamp_slope_factor": fit_sink["clamp_slope_factor"], "footer_reference_v": FOOTER_REFERENCE_V,
         "footer_i0": fit_sink["footer_i0"], "footer_dibl": fit_sink["footer_dibl"],
@@ -213,8 +237,9 @@ def parameters(core_rows, asleep, awake, temperature_c, corner):
     }
     for row in asleep + awake:
         _positive([row["total"]], f"the periphery's current {row['state']} at {row['supply']} V")
-    errors = {name: 100.0 * math.expm1(fit["error"])
-              for name, fit in (("access", fit_access), ("cells", fit_cells), ("sink", fit_sink), ("other", fit_other))}
+    fits = {"access": fit_access["error"], "pullup": fit_pullup["error"], "pulldown": fit_pulldown["error"],
+            "sink": fit_sink["error"], "other": fit_other["error"], "array": array_error(core_rows, scalars)}
+    errors = {name: 100.0 * math.expm1(error) for name, error in fits.items()}
     return {"corner": corner, "scalars": scalars, "asleep": asleep, "awake": awake, "errors_pct": errors}
 
 

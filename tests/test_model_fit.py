@@ -36,11 +36,14 @@ def synthetic_rows(scalars=KNOWN, supplies=(1.32, 1.08, 0.84, 0.6)):
             sink = fit.sink_model(scalars, source)
             clamp = float(fit.clamp_current(source, scalars["clamp_i0"], scalars["clamp_threshold_v"],
                                             scalars["clamp_slope_factor"], vt))
+            pullup = scalars["cells"] * scalars["pullup_i0"] * math.exp(
+                scalars["pullup_dibl"] * (supply - source - scalars["reference_v"]) / vt) \
+                * (1 - math.exp(-(supply - source) / vt))
             junction = JUNCTION * math.exp((supply - 1.2) / 0.3)
             other = OTHER * math.exp((supply - 1.2) / 0.5)
             rows.append({"supply": supply, "source": source, "bitline": access + junction,
                          "vdd": array - access + other - junction, "held_source": array - sink,
-                         "clamp": clamp, "footer": float(sink - clamp), "offset": offset})
+                         "clamp": clamp, "footer": float(sink - clamp), "pullup": pullup, "offset": offset})
     return rows
 
 
@@ -55,7 +58,8 @@ def test_fit_recovers_known_parameters_and_offset():
     scalars = fitted["scalars"]
     for name in ("access_i0", "pulldown_i0", "pullup_i0", "clamp_i0", "footer_i0"):
         assert scalars[name] == pytest.approx(KNOWN[name], rel=0.05), name
-    for name in ("slope_factor", "body_effect", "clamp_threshold_v", "clamp_slope_factor", "footer_dibl"):
+    for name in ("slope_factor", "body_effect", "dibl", "pullup_dibl", "clamp_threshold_v", "clamp_slope_factor",
+                 "footer_dibl"):
         assert scalars[name] == pytest.approx(KNOWN[name], rel=0.05, abs=0.003), name
     assert scalars["other_v"] == pytest.approx(0.5, rel=0.05)
     for supply in (1.32, 0.6):
@@ -134,11 +138,12 @@ def test_table_reads_and_fails_on_garbled_output(tmp_path):
 
 def test_lost_cells_fail(tmp_path):
     levels = [(1.32, [0.0, 0.05])]
-    names = "v-sweep i(vcore) i(vbitline) i(vforce) clamp footer held"
-    (tmp_path / "core_1.320.txt").write_text(f"{names}\n0 -1e-7 -3e-7 4e-7 0 0 256\n0.05 -9e-8 -8e-8 1e-7 1e-10 7e-9 255\n")
+    names = "v-sweep i(vcore) i(vbitline) i(vforce) clamp footer pullup held"
+    (tmp_path / "core_1.320.txt").write_text(f"{names}\n0 -1e-7 -3e-7 4e-7 0 0 3e-8 256\n"
+                                             "0.05 -9e-8 -8e-8 1e-7 1e-10 7e-9 3e-8 255\n")
     with pytest.raises(blocks.BlockError, match="lost"):
         blocks.core_rows(tmp_path, levels)
-    (tmp_path / "core_1.320.txt").write_text(f"{names}\n0 -1e-7 -3e-7 4e-7 0 0 256\n")
+    (tmp_path / "core_1.320.txt").write_text(f"{names}\n0 -1e-7 -3e-7 4e-7 0 0 3e-8 256\n")
     with pytest.raises(blocks.BlockError):
         blocks.core_rows(tmp_path, levels)
 

@@ -24,6 +24,7 @@ set wr_vecnames
 set clamp_probes = ( @CLAMP@ )
 set footer_probes = ( @FOOTER@ )
 save i(vcore) i(vbitline) i(vforce) xcore.vssc $clamp_probes $footer_probes
+@PULLUP_SAVES@
 .include @ROOT@/build/stim/core_save.ctl
 @SWEEPS@
 .endc
