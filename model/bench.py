@@ -96,7 +96,6 @@ def main():
     error = fit.error_pct(model["standby_na"], transistors["standby_na"])
     record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temperature_c": temperature, "model": model,
               "transistors": transistors, "standby_error_pct": error, "fit_errors_pct": fitted["errors_pct"],
-              "block_offset_mv": 1000 * fit.offset_from_rows(core, vdd) if vdd in blocks.supplies(vdd) else None,
               "cpu_seconds": seconds}
     (folder / "model_record.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
 
@@ -107,7 +106,8 @@ def main():
     print(f"reduction = {model['reduction']:.4g}")
     print(f"transistor_standby_na = {transistors['standby_na']:.4g}")
     print(f"transistor_offset_mv = {transistors['offset_mv']:.4g}")
-    print(f"fit_error_pct = {max(fitted['errors_pct'].values()):.3g}")
+    print(f"array_fit_error_pct = {fitted['errors_pct']['array']:.3g}")
+    print(f"sink_fit_error_pct = {fitted['errors_pct']['sink']:.3g}")
 
 
 if __name__ == "__main__":

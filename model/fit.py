@@ -1,6 +1,7 @@
 """Parameters of the macro model, fitted to the block runs of one corner.
 
-The array follows the subthreshold law of its three leaking devices.  With the
+The array follows the subthreshold law of its three leaking devices, with the
+gate tunnelling of the on devices beside them, which leads at the cold corners.  With the
 source line at vs and the supply at vdd, the access device of a cell's low side
 sees a negative gate-source voltage, body effect and a lower drain bias, the
 off pull-down body effect and the lower drain bias, and the off pull-up only
@@ -21,8 +22,6 @@ CELLS = 256
 # access points whose channel current stands clear of the bitline junctions' drift with the source line
 CHANNEL_OVER_JUNCTION = 0.2
 JUNCTION_PASSES = 4
-# pull-down points where it carries a fair share of the array's current
-PULLDOWN_SHARE = 0.05
 ITERATIONS = 200
 
 
@@ -142,25 +141,42 @@ def pullups(rows, vt):
     return {"ln_i0": ln_i0, "pullup_dibl": slope * vt, "error": float(np.max(np.abs(residual)))}
 
 
-def pulldowns(rows, fit_access, vt):
-    """ln(i_pulldown) = ln(pulldown_i0) + slope_source*vs + slope_supply*(vdd - reference) + ln D(vdd - vs).
+def _rest_model(theta, supply, source, vt):
+    """Off pull-down by its subthreshold law, and gate tunnelling of the on devices against the cell's voltage."""
+    ln_pulldown, slope_source, slope_supply, ln_gate, gate_slope, gate_curvature = theta
+    cell = supply - source - REFERENCE_V
+    pulldown = np.exp(ln_pulldown + slope_source * source + slope_supply * (supply - REFERENCE_V))
+    gate = np.exp(ln_gate + gate_slope * cell + gate_curvature * cell * cell)
+    return pulldown * drain_factor(supply - source, vt) + gate
 
-    The pull-down is what the array carries beside its access devices and its
-    off pull-ups, kept where it is a fair share of the array's current.
+
+def pulldowns(rows, fit_access, vt):
+    """Off pull-down and gate tunnelling: what the array carries beside its access devices and off pull-ups.
+
+    The pull-down leads at the hot corners and the tunnelling at the cold ones,
+    so the fit starts from shares of both and keeps the best.
     """
     supply, source = _table(rows, "supply"), _table(rows, "source")
-    array = array_current(rows) / CELLS
-    rest = array - _access_model(fit_access, supply, source, vt) - _table(rows, "pullup") / CELLS
-    keep = rest > PULLDOWN_SHARE * array
-    if keep.sum() < 4:
-        raise FitError("fewer than four points where the pull-downs carry a fair share of the array's current")
-    target = np.log(_positive(rest[keep], "the pull-down current")) - np.log(drain_factor(supply[keep] - source[keep], vt))
-    (ln_i0, slope_source, slope_supply), residual = _least_squares(
-        [np.ones(keep.sum()), source[keep], supply[keep] - REFERENCE_V], target, "pull-down")
-    if slope_source <= fit_access["slope_source"]:
+    rest = (array_current(rows) / CELLS - _access_model(fit_access, supply, source, vt)
+            - _table(rows, "pullup") / CELLS)
+    target = np.log(_positive(rest, "the pull-down and gate current"))
+
+    def residual(theta):
+        return np.log(np.maximum(_rest_model(theta, supply, source, vt), 1e-300)) - target
+
+    best = None
+    for slope_source in (-3.0, -8.0, -15.0):
+        for share in (0.1, 0.5, 0.9):
+            start = [math.log(rest.max() * share), slope_source, 1.0, math.log(rest.max() * (1 - share)), 4.0, -1.0]
+            theta = _levenberg_marquardt(residual, start, "pull-down and gate")
+            cost = float(np.sum(residual(theta) ** 2))
+            if best is None or cost < best[0]:
+                best = (cost, theta)
+    theta = best[1]
+    if theta[1] + theta[2] <= fit_access["slope_source"] + fit_access["slope_supply"]:
         raise FitError("the pull-down current falls as fast as the access current with the source line")
-    return {"ln_i0": ln_i0, "slope_source": slope_source, "slope_supply": slope_supply,
-            "error": float(np.max(np.abs(residual)))}
+    return {"ln_i0": theta[0], "slope_source": theta[1], "slope_supply": theta[2], "ln_gate": theta[3],
+            "gate_slope": theta[4], "gate_curvature": theta[5], "error": float(np.max(np.abs(residual(theta))))}
 
 
 def array_error(rows, scalars):
@@ -217,19 +233,23 @@ def parameters(core_rows, asleep, awake, temperature_c, corner):
     fit_pulldown = pulldowns(core_rows, fit_access, vt)
     fit_sink = sink(core_rows, vt)
     fit_other = core_other(core_rows)
-    # the access device's gate-source voltage is the one term the pull-down lacks, so the
-    # difference of their slopes against the source line is 1/(n vt)
-    slope_factor = 1.0 / ((fit_pulldown["slope_source"] - fit_access["slope_source"]) * vt)
+    # the access device's negative gate-source voltage is the one term that the pull-down lacks:
+    # with each device's drain bias taken out, their slopes against the source line differ by 1/(n vt)
+    access_sum = fit_access["slope_source"] + fit_access["slope_supply"]
+    pulldown_sum = fit_pulldown["slope_source"] + fit_pulldown["slope_supply"]
+    slope_factor = 1.0 / ((pulldown_sum - access_sum) * vt)
     dibl = fit_pulldown["slope_supply"] * slope_factor * vt
-    body_effect = -fit_pulldown["slope_source"] * slope_factor * vt - dibl
+    access_dibl = fit_access["slope_supply"] * slope_factor * vt
+    body_effect = -pulldown_sum * slope_factor * vt
     if not 0.5 < slope_factor < 5.0:
         raise FitError(f"the slope factor came out at {slope_factor:.3f}")
     scalars = {
         "temperature_c": temperature_c, "cells": CELLS, "reference_v": REFERENCE_V,
         "access_i0": math.exp(fit_access["ln_i0"]),
         "pulldown_i0": math.exp(fit_pulldown["ln_i0"]), "pullup_i0": math.exp(fit_pullup["ln_i0"]),
-        "slope_factor": slope_factor, "body_effect": body_effect, "dibl": dibl,
-        "pullup_dibl": fit_pullup["pullup_dibl"],
+        "slope_factor": slope_factor, "body_effect": body_effect, "access_dibl": access_dibl, "dibl": dibl,
+        "pullup_dibl": fit_pullup["pullup_dibl"], "gate_i0": math.exp(fit_pulldown["ln_gate"]),
+        "gate_slope": fit_pulldown["gate_slope"], "gate_curvature": fit_pulldown["gate_curvature"],
         "clamp_i0": fit_sink["clamp_i0"], "clamp_threshold_v": fit_sink["clamp_threshold_v"],
         "clamp_slope_factor": fit_sink["clamp_slope_factor"], "footer_reference_v": FOOTER_REFERENCE_V,
         "footer_i0": fit_sink["footer_i0"], "footer_dibl": fit_sink["footer_dibl"],
@@ -259,11 +279,15 @@ def array_model(scalars, supply, source):
     """The array's current into the source line, as the model computes it."""
     vt = thermal_voltage(scalars["temperature_c"])
     n, body, dibl, reference = (scalars[key] for key in ("slope_factor", "body_effect", "dibl", "reference_v"))
+    access_dibl = scalars["access_dibl"]
     factor = drain_factor(supply - source, vt)
-    access_current = scalars["access_i0"] * np.exp((-(1 + body + dibl) * source + dibl * (supply - reference)) / (n * vt))
+    access_current = scalars["access_i0"] * np.exp(
+        (-(1 + body + access_dibl) * source + access_dibl * (supply - reference)) / (n * vt))
     pulldown = scalars["pulldown_i0"] * np.exp((-(body + dibl) * source + dibl * (supply - reference)) / (n * vt))
     pullup = scalars["pullup_i0"] * np.exp(scalars["pullup_dibl"] * (supply - source - reference) / vt)
-    return scalars["cells"] * (access_current + pulldown + pullup) * factor
+    cell = supply - source - reference
+    gate = scalars["gate_i0"] * np.exp(scalars["gate_slope"] * cell + scalars["gate_curvature"] * cell * cell)
+    return scalars["cells"] * ((access_current + pulldown + pullup) * factor + gate)
 
 
 def sink_model(scalars, source):

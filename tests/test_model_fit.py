@@ -13,7 +13,8 @@ TEMPERATURE = 70.0
 KNOWN = {
     "temperature_c": TEMPERATURE, "cells": 256, "reference_v": 1.2,
     "access_i0": 1.4e-9, "pulldown_i0": 2.4e-10, "pullup_i0": 1.1e-10,
-    "slope_factor": 1.25, "body_effect": 0.17, "dibl": 0.015, "pullup_dibl": 0.052,
+    "slope_factor": 1.25, "body_effect": 0.17, "access_dibl": 0.015, "dibl": 0.03, "pullup_dibl": 0.052,
+    "gate_i0": 3e-11, "gate_slope": 2.4, "gate_curvature": -0.5,
     "clamp_i0": 1.6e-6, "clamp_threshold_v": 0.38, "clamp_slope_factor": 1.3,
     "footer_reference_v": 0.3, "footer_i0": 1.3e-8, "footer_dibl": 0.055,
 }
@@ -30,8 +31,8 @@ def synthetic_rows(scalars=KNOWN, supplies=(1.32, 1.08, 0.84, 0.6)):
         for source in blocks.source_levels(supply):
             array = fit.array_model(scalars, supply, source)
             access = scalars["cells"] * scalars["access_i0"] * math.exp(
-                (-(1 + scalars["body_effect"] + scalars["dibl"]) * source
-                 + scalars["dibl"] * (supply - scalars["reference_v"])) / (scalars["slope_factor"] * vt)) \
+                (-(1 + scalars["body_effect"] + scalars["access_dibl"]) * source
+                 + scalars["access_dibl"] * (supply - scalars["reference_v"])) / (scalars["slope_factor"] * vt)) \
                 * (1 - math.exp(-(supply - source) / vt))
             sink = fit.sink_model(scalars, source)
             clamp = float(fit.clamp_current(source, scalars["clamp_i0"], scalars["clamp_threshold_v"],
@@ -56,11 +57,14 @@ def test_fit_recovers_known_parameters_and_offset():
     rows = synthetic_rows()
     fitted = fit.parameters(rows, *PERIPHERY, TEMPERATURE, "ff_hot")
     scalars = fitted["scalars"]
-    for name in ("access_i0", "pulldown_i0", "pullup_i0", "clamp_i0", "footer_i0"):
+    for name in ("access_i0", "pulldown_i0", "pullup_i0", "gate_i0", "clamp_i0", "footer_i0"):
         assert scalars[name] == pytest.approx(KNOWN[name], rel=0.05), name
-    for name in ("slope_factor", "body_effect", "dibl", "pullup_dibl", "clamp_threshold_v", "clamp_slope_factor",
-                 "footer_dibl"):
+    for name in ("slope_factor", "body_effect", "access_dibl", "dibl", "pullup_dibl", "clamp_threshold_v",
+                 "clamp_slope_factor", "footer_dibl"):
         assert scalars[name] == pytest.approx(KNOWN[name], rel=0.05, abs=0.003), name
+    # the tunnelling is a small share at 70 C, so its shape is found more loosely
+    for name in ("gate_slope", "gate_curvature"):
+        assert scalars[name] == pytest.approx(KNOWN[name], abs=0.1), name
     assert scalars["other_v"] == pytest.approx(0.5, rel=0.05)
     for supply in (1.32, 0.6):
         known = fit.solve_offset(KNOWN, supply)
