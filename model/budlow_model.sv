@@ -27,7 +27,7 @@ module budlow_model #(
     localparam real CHARGE = 1.602176634e-19;
     localparam integer ITERATIONS = 60;
     localparam integer POINTS = 8;
-    localparam integer SCALARS = 18;
+    localparam integer SCALARS = 21;
 
     localparam integer ASLEEP = 0;
     localparam integer AWAKE = 1;
@@ -40,6 +40,7 @@ module budlow_model #(
     string corner;
     real temperature_c, cells, reference_v;
     real access_i0, pulldown_i0, pullup_i0, slope_factor, body_effect, dibl, pullup_dibl;
+    real gate_i0, gate_slope, gate_curvature;
     real clamp_i0, clamp_threshold_v, clamp_slope_factor, footer_reference_v, footer_i0, footer_dibl;
     real other_i0, other_v;
     real vt;
@@ -79,8 +80,15 @@ module budlow_model #(
         return pullup_i0 * $exp(pullup_dibl * (supply - vs - reference_v) / vt) * drain_factor(supply - vs);
     endfunction
 
+    // gate tunnelling of the cell's on devices, a function of the voltage across the cell
+    function automatic real i_gate(input real supply, input real vs);
+        real x;
+        x = supply - vs - reference_v;
+        return gate_i0 * $exp(gate_slope * x + gate_curvature * x * x);
+    endfunction
+
     function automatic real i_array(input real supply, input real vs);
-        return cells * (i_access(supply, vs) + i_pulldown(supply, vs) + i_pullup(supply, vs));
+        return cells * (i_access(supply, vs) + i_pulldown(supply, vs) + i_pullup(supply, vs) + i_gate(supply, vs));
     endfunction
 
     function automatic real i_clamp(input real vs);
@@ -138,9 +146,13 @@ module budlow_model #(
 
     // sleep operating point
 
-    // i_array falls and the sink rises with vs, so the root in (0, vdd) is unique
+    // i_array falls and the sink rises with vs, so a root in (0, vdd) is unique. The gate current
+    // does not vanish with the voltage across the cell, so a large one can keep the array above the
+    // sink up to vs = vdd, and the model stops there rather than pin the source line to the supply.
     function automatic real offset(input real supply);
         real low, high, middle;
+        if (!(i_array(supply, supply) < i_clamp(supply) + i_footer(supply)))
+            $fatal(1, "budlow_model: no offset below the supply at %g V, the array outruns the sink", supply);
         low = 0.0;
         high = supply;
         repeat (ITERATIONS) begin
@@ -212,8 +224,9 @@ module budlow_model #(
 
     task automatic read_parameters(input string path);
         string names [0:SCALARS-1] = '{"temperature_c", "cells", "reference_v", "access_i0", "pulldown_i0",
-            "pullup_i0", "slope_factor", "body_effect", "dibl", "pullup_dibl", "clamp_i0", "clamp_threshold_v",
-            "clamp_slope_factor", "footer_reference_v", "footer_i0", "footer_dibl", "other_i0", "other_v"};
+            "pullup_i0", "slope_factor", "body_effect", "dibl", "pullup_dibl", "gate_i0", "gate_slope",
+            "gate_curvature", "clamp_i0", "clamp_threshold_v", "clamp_slope_factor", "footer_reference_v",
+            "footer_i0", "footer_dibl", "other_i0", "other_v"};
         real values [0:SCALARS-1];
         bit seen [0:SCALARS-1];
         bit corner_seen;
@@ -300,14 +313,17 @@ module budlow_model #(
         body_effect = values[7];
         dibl = values[8];
         pullup_dibl = values[9];
-        clamp_i0 = values[10];
-        clamp_threshold_v = values[11];
-        clamp_slope_factor = values[12];
-        footer_reference_v = values[13];
-        footer_i0 = values[14];
-        footer_dibl = values[15];
-        other_i0 = values[16];
-        other_v = values[17];
+        gate_i0 = values[10];
+        gate_slope = values[11];
+        gate_curvature = values[12];
+        clamp_i0 = values[13];
+        clamp_threshold_v = values[14];
+        clamp_slope_factor = values[15];
+        footer_reference_v = values[16];
+        footer_i0 = values[17];
+        footer_dibl = values[18];
+        other_i0 = values[19];
+        other_v = values[20];
 
         if (!(temperature_c > -273.15) || !(cells > 0.0) || !(slope_factor > 0.0) || !(clamp_slope_factor > 0.0)
                 || !(other_v > 0.0))
@@ -315,6 +331,7 @@ module budlow_model #(
         require_current(access_i0, "access_i0", path);
         require_current(pulldown_i0, "pulldown_i0", path);
         require_current(pullup_i0, "pullup_i0", path);
+        require_current(gate_i0, "gate_i0", path);
         require_current(clamp_i0, "clamp_i0", path);
         require_current(footer_i0, "footer_i0", path);
         require_current(other_i0, "other_i0", path);

@@ -16,6 +16,9 @@ from model import fit  # noqa: E402
 
 EXAMPLE = CASES / "model_params_example.txt"
 CLOSED_FORM = CASES / "model_params_closed_form.txt"
+GATE = CASES / "model_params_gate.txt"
+GATE_DOUBLED = CASES / "model_params_gate_doubled.txt"
+GATE_FLIPPED = CASES / "model_params_gate_flipped.txt"
 SOURCES = [ROOT / "model" / "budlow_model_tb.sv", ROOT / "model" / "budlow_model.sv", ROOT / "rtl" / "budlow_seq.sv"]
 FIGURES = ["standby_na", "offset_mv", "vdd_seq_mv", "awake_na", "reduction", "i_array_na", "i_sink_na",
            "i_switch_na", "i_rest_na", "failures", "checks"]
@@ -71,6 +74,11 @@ def scalars(params):
     return values
 
 
+def gate_current(p, vdd, vs):
+    x = vdd - vs - p["reference_v"]
+    return p["gate_i0"] * math.exp(p["gate_slope"] * x + p["gate_curvature"] * x * x)
+
+
 def array_and_sink(p, vdd, vs):
     vt = BOLTZMANN * (p["temperature_c"] + 273.15) / CHARGE
 
@@ -83,7 +91,8 @@ def array_and_sink(p, vdd, vs):
     array = p["cells"] * drain(vdd - vs) * (
         p["access_i0"] * gate(1 + p["body_effect"] + p["dibl"])
         + p["pulldown_i0"] * gate(p["body_effect"] + p["dibl"])
-        + p["pullup_i0"] * math.exp(p["pullup_dibl"] * (vdd - vs - p["reference_v"]) / vt))
+        + p["pullup_i0"] * math.exp(p["pullup_dibl"] * (vdd - vs - p["reference_v"]) / vt)) \
+        + p["cells"] * gate_current(p, vdd, vs)
     clamp = math.log1p(math.exp((vs - p["clamp_threshold_v"]) / (2 * p["clamp_slope_factor"] * vt))) ** 2
     sink = drain(vs) * (
         p["clamp_i0"] * clamp
@@ -154,7 +163,7 @@ def test_example_figures(bench):
 def test_closed_form(bench, vdd):
     p = scalars(CLOSED_FORM)
     vt = BOLTZMANN * (p["temperature_c"] + 273.15) / CHARGE
-    array = p["cells"] * p["pulldown_i0"]
+    array = p["cells"] * (p["pulldown_i0"] + p["gate_i0"])
     ratio = math.sqrt(array / p["clamp_i0"])
     offset = p["clamp_threshold_v"] + 2 * p["clamp_slope_factor"] * vt * math.log(math.expm1(ratio))
     result = simulate(bench, CLOSED_FORM, vdd)
@@ -172,6 +181,54 @@ def test_closed_form(bench, vdd):
     assert result["awake_na"] == pytest.approx((array + other + cases.closed_form_awake(vdd)) * 1e9, rel=1e-4)
     assert result["reduction"] == pytest.approx(1, rel=1e-4)
     assert result["failures"] == 0
+
+
+# The gate current is alone in the array and the source line is at ground when awake, so the awake
+# current is closed-form. 0.7 V lies far enough below reference_v for a wrong sign of either
+# coefficient to show.
+@pytest.mark.parametrize("params", [GATE, GATE_FLIPPED], ids=["gate", "flipped"])
+@pytest.mark.parametrize("vdd", [1.32, 0.7])
+def test_gate_current_awake(bench, params, vdd):
+    p = scalars(params)
+    x = vdd - p["reference_v"]
+    gate = p["cells"] * p["gate_i0"] * math.exp(p["gate_slope"] * x + p["gate_curvature"] * x * x)
+    other = p["other_i0"] * math.exp((vdd - p["reference_v"]) / p["other_v"])
+    result = simulate(bench, params, vdd)
+    assert result["awake_na"] == pytest.approx((gate + other + cases.closed_form_awake(vdd)) * 1e9, rel=1e-4)
+    assert result["reduction"] * result["i_array_na"] == pytest.approx(gate * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("params", [GATE, GATE_FLIPPED], ids=["gate", "flipped"])
+@pytest.mark.parametrize("vdd", [1.32, 0.9])
+def test_gate_current_at_the_offset(bench, params, vdd):
+    p = scalars(params)
+    result = simulate(bench, params, vdd)
+    vs = result["offset_mv"] / 1000
+    assert 0.2 < vs < 0.6
+    assert result["i_array_na"] == pytest.approx(p["cells"] * gate_current(p, vdd, vs) * 1e9, rel=1e-4)
+    assert result["i_sink_na"] == pytest.approx(array_and_sink(p, vdd, vs)[1] * 1e9, rel=1e-4)
+    assert result["i_sink_na"] == pytest.approx(result["i_array_na"], rel=1e-4)
+
+
+def test_doubled_gate_current(bench):
+    p = scalars(GATE)
+    assert scalars(GATE_DOUBLED) == dict(p, gate_i0=2 * p["gate_i0"])
+    vdd = 1.32
+    single = simulate(bench, GATE, vdd)
+    double = simulate(bench, GATE_DOUBLED, vdd)
+
+    # awake, with no source line, the array's current doubles exactly
+    awake_ratio = (double["reduction"] * double["i_array_na"]) / (single["reduction"] * single["i_array_na"])
+    assert awake_ratio == pytest.approx(2, rel=1e-4)
+    assert double["awake_na"] - single["awake_na"] == pytest.approx(single["reduction"] * single["i_array_na"],
+                                                                    rel=1e-4)
+
+    # asleep, the source line rises and takes back part of the gain
+    assert double["offset_mv"] > single["offset_mv"]
+    ratio = double["i_array_na"] / single["i_array_na"]
+    expected = 2 * gate_current(p, vdd, double["offset_mv"] / 1000) / gate_current(p, vdd, single["offset_mv"] / 1000)
+    assert 1.2 < ratio < 2
+    assert ratio == pytest.approx(expected, rel=1e-4)
 
 
 def test_sequencer_supply_clipped_at_ground(bench):
@@ -216,10 +273,17 @@ def without(prefix, keep):
 
 BROKEN = {
     "missing_key": (edit(EXAMPLE_TEXT, "footer_dibl 0.0545\n", ""), "has no footer_dibl"),
+    "missing_gate_key": (edit(EXAMPLE_TEXT, "gate_curvature -0.5\n", ""), "has no gate_curvature"),
     "missing_corner": (edit(EXAMPLE_TEXT, "corner ff_hot\n", ""), "has no corner"),
     "unknown_key": (EXAMPLE_TEXT + "clamp_reference_v 0.3\n", "unknown key clamp_reference_v"),
     "repeated_key": (EXAMPLE_TEXT + "cells 128\n", "cells given twice"),
     "trailing_word": (edit(EXAMPLE_TEXT, "cells 256", "cells 256 cells"), "cells takes one number"),
+    "garbled_gate_slope": (edit(EXAMPLE_TEXT, "gate_slope 2.4", "gate_slope 2.4V"), "gate_slope takes one number"),
+    "garbled_gate_curvature": (edit(EXAMPLE_TEXT, "gate_curvature -0.5", "gate_curvature -O.5"),
+                               "gate_curvature takes one number"),
+    "zero_gate_current": (edit(EXAMPLE_TEXT, "gate_i0 3e-11", "gate_i0 0"), "gate_i0 is 0"),
+    "negative_gate_current": (edit(EXAMPLE_TEXT, "gate_i0 3e-11", "gate_i0 -3e-11"), "gate_i0 is -3e-11"),
+    "gate_above_sink": (edit(EXAMPLE_TEXT, "gate_i0 3e-11", "gate_i0 0.001"), "no offset below the supply at 1.32 V"),
     "zero_current": (edit(EXAMPLE_TEXT, "clamp_i0 1.59e-06", "clamp_i0 0"), "clamp_i0 is 0"),
     "negative_table_current": (edit(EXAMPLE_TEXT, "sleep 1.08 ", "sleep 1.08 -"), "i_periphery is -6.11e-08"),
     "zero_switch": (edit(EXAMPLE_TEXT, "0.0031 1.04e-09", "0.0031 0"), "i_switch is 0"),

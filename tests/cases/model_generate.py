@@ -16,6 +16,9 @@ EXAMPLE = {
     "body_effect": 0.17,
     "dibl": 0.015,
     "pullup_dibl": 0.052,
+    "gate_i0": 3e-11,
+    "gate_slope": 2.4,
+    "gate_curvature": -0.5,
     "clamp_i0": 1.59e-6,
     "clamp_threshold_v": 0.383,
     "clamp_slope_factor": 1.30,
@@ -33,10 +36,10 @@ EXAMPLE_SEQUENCER = [3.3e-3, 3.2e-3, 3.1e-3, 3.0e-3, 2.9e-3, 2.8e-3, 2.7e-3]
 EXAMPLE_SWITCH = [1.21e-9, 1.12e-9, 1.04e-9, 0.97e-9, 0.91e-9, 0.85e-9, 0.80e-9]
 EXAMPLE_AWAKE = [252e-9, 221e-9, 197e-9, 178e-9, 163e-9, 150e-9, 138e-9]
 
-# Only the pull-down and the clamp carry current, and with no body effect or DIBL the array's
-# current is cells * pulldown_i0 whatever the source line, so the offset solves
-# clamp_i0 * ln(1 + exp((vs - clamp_threshold_v) / (2 m vt)))**2 = cells * pulldown_i0 in closed form.
-# The ratio of the two puts the clamp in moderate inversion.
+# Only the pull-down, a flat gate current and the clamp carry current, and with no body effect or
+# DIBL the array's current is cells * (pulldown_i0 + gate_i0) whatever the source line, so the
+# offset solves clamp_i0 * ln(1 + exp((vs - clamp_threshold_v) / (2 m vt)))**2 = that current in
+# closed form. The ratio of the two puts the clamp in moderate inversion.
 CLOSED_FORM = dict(EXAMPLE, **{
     "temperature_c": 27,
     "access_i0": 1e-30,
@@ -46,6 +49,9 @@ CLOSED_FORM = dict(EXAMPLE, **{
     "body_effect": 0,
     "dibl": 0,
     "pullup_dibl": 0,
+    "gate_i0": 2e-10,
+    "gate_slope": 0,
+    "gate_curvature": 0,
     "clamp_i0": 1.5e-7,
     "clamp_threshold_v": 0.3,
     "clamp_slope_factor": 1.5,
@@ -53,6 +59,18 @@ CLOSED_FORM = dict(EXAMPLE, **{
     "other_i0": 3e-10,
     "other_v": 0.5,
 })
+
+
+# the closed form with the gate current alone in the array, then doubled, then with both
+# coefficients of the other sign
+GATE = dict(CLOSED_FORM, **{
+    "pulldown_i0": 1e-30,
+    "gate_i0": 1e-9,
+    "gate_slope": 2.4,
+    "gate_curvature": -0.5,
+})
+GATE_DOUBLED = dict(GATE, gate_i0=2 * GATE["gate_i0"])
+GATE_FLIPPED = dict(GATE, gate_slope=-1.2, gate_curvature=0.5)
 
 
 def closed_form_asleep(supply):
@@ -102,10 +120,14 @@ def main():
     # supplies.
     sleep_supplies = [1.2, 0.6, 0.9]
     awake_supplies = [1.0, 0.7, 1.3, 0.8]
+    asleep = [(s, closed_form_asleep(s), closed_form_sequencer(s), closed_form_switch(s)) for s in sleep_supplies]
+    awake = [(s, closed_form_awake(s)) for s in awake_supplies]
     write("closed_form", case_lines(
-        "tt", "clamp with a closed-form offset, tables with exact interpolation", CLOSED_FORM,
-        [(s, closed_form_asleep(s), closed_form_sequencer(s), closed_form_switch(s)) for s in sleep_supplies],
-        [(s, closed_form_awake(s)) for s in awake_supplies]))
+        "tt", "clamp with a closed-form offset, tables with exact interpolation", CLOSED_FORM, asleep, awake))
+    write("gate", case_lines("tt", "the closed form with the gate current alone in the array", GATE, asleep, awake))
+    write("gate_doubled", case_lines("tt", "the gate case with gate_i0 doubled", GATE_DOUBLED, asleep, awake))
+    write("gate_flipped", case_lines("tt", "the gate case with both coefficients of the other sign", GATE_FLIPPED,
+                                     asleep, awake))
 
 
 if __name__ == "__main__":
