@@ -27,7 +27,7 @@ module budlow_model #(
     localparam real CHARGE = 1.602176634e-19;
     localparam integer ITERATIONS = 60;
     localparam integer POINTS = 8;
-    localparam integer SCALARS = 21;
+    localparam integer SCALARS = 22;
 
     localparam integer ASLEEP = 0;
     localparam integer AWAKE = 1;
@@ -39,7 +39,7 @@ module budlow_model #(
     // scalars of the parameter file
     string corner;
     real temperature_c, cells, reference_v;
-    real access_i0, pulldown_i0, pullup_i0, slope_factor, body_effect, dibl, pullup_dibl;
+    real access_i0, pulldown_i0, pullup_i0, slope_factor, body_effect, access_dibl, dibl, pullup_dibl;
     real gate_i0, gate_slope, gate_curvature;
     real clamp_i0, clamp_threshold_v, clamp_slope_factor, footer_reference_v, footer_i0, footer_dibl;
     real other_i0, other_v;
@@ -67,7 +67,8 @@ module budlow_model #(
     endfunction
 
     function automatic real i_access(input real supply, input real vs);
-        return access_i0 * $exp((-(1.0 + body_effect + dibl) * vs + dibl * (supply - reference_v)) / (slope_factor * vt))
+        return access_i0 * $exp((-(1.0 + body_effect + access_dibl) * vs + access_dibl * (supply - reference_v))
+            / (slope_factor * vt))
             * drain_factor(supply - vs);
     endfunction
 
@@ -224,7 +225,7 @@ module budlow_model #(
 
     task automatic read_parameters(input string path);
         string names [0:SCALARS-1] = '{"temperature_c", "cells", "reference_v", "access_i0", "pulldown_i0",
-            "pullup_i0", "slope_factor", "body_effect", "dibl", "pullup_dibl", "gate_i0", "gate_slope",
+            "pullup_i0", "slope_factor", "body_effect", "access_dibl", "dibl", "pullup_dibl", "gate_i0", "gate_slope",
             "gate_curvature", "clamp_i0", "clamp_threshold_v", "clamp_slope_factor", "footer_reference_v",
             "footer_i0", "footer_dibl", "other_i0", "other_v"};
         real values [0:SCALARS-1];
@@ -311,19 +312,20 @@ module budlow_model #(
         pullup_i0 = values[5];
         slope_factor = values[6];
         body_effect = values[7];
-        dibl = values[8];
-        pullup_dibl = values[9];
-        gate_i0 = values[10];
-        gate_slope = values[11];
-        gate_curvature = values[12];
-        clamp_i0 = values[13];
-        clamp_threshold_v = values[14];
-        clamp_slope_factor = values[15];
-        footer_reference_v = values[16];
-        footer_i0 = values[17];
-        footer_dibl = values[18];
-        other_i0 = values[19];
-        other_v = values[20];
+        access_dibl = values[8];
+        dibl = values[9];
+        pullup_dibl = values[10];
+        gate_i0 = values[11];
+        gate_slope = values[12];
+        gate_curvature = values[13];
+        clamp_i0 = values[14];
+        clamp_threshold_v = values[15];
+        clamp_slope_factor = values[16];
+        footer_reference_v = values[17];
+        footer_i0 = values[18];
+        footer_dibl = values[19];
+        other_i0 = values[20];
+        other_v = values[21];
 
         if (!(temperature_c > -273.15) || !(cells > 0.0) || !(slope_factor > 0.0) || !(clamp_slope_factor > 0.0)
                 || !(other_v > 0.0))

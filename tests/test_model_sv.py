@@ -85,12 +85,12 @@ def array_and_sink(p, vdd, vs):
     def drain(v):
         return 1 - math.exp(-v / vt)
 
-    def gate(body):
-        return math.exp((-body * vs + p["dibl"] * (vdd - p["reference_v"])) / (p["slope_factor"] * vt))
+    def gate(body, dibl):
+        return math.exp((-body * vs + dibl * (vdd - p["reference_v"])) / (p["slope_factor"] * vt))
 
     array = p["cells"] * drain(vdd - vs) * (
-        p["access_i0"] * gate(1 + p["body_effect"] + p["dibl"])
-        + p["pulldown_i0"] * gate(p["body_effect"] + p["dibl"])
+        p["access_i0"] * gate(1 + p["body_effect"] + p["access_dibl"], p["access_dibl"])
+        + p["pulldown_i0"] * gate(p["body_effect"] + p["dibl"], p["dibl"])
         + p["pullup_i0"] * math.exp(p["pullup_dibl"] * (vdd - vs - p["reference_v"]) / vt)) \
         + p["cells"] * gate_current(p, vdd, vs)
     clamp = math.log1p(math.exp((vs - p["clamp_threshold_v"]) / (2 * p["clamp_slope_factor"] * vt))) ** 2
