@@ -299,15 +299,6 @@ def asleep(wait_us=2.0):
     return program
 
 
-def idle(wait_us=2.0):
-    """Awake and ready with CLK stopped after the reset and the wake count."""
-    program = Program()
-    reset_and_wake(program)
-    program.mark("idle")
-    program.wait(wait_us * 1e3)
-    return program
-
-
 def power_up_pattern(prefix):
     """(cell, stored) for every cell: the inverse checkerboard that write_start sets."""
     for row in range(WORDS):
@@ -367,7 +358,7 @@ def write_cell_check(folder, program, mark):
 
 
 PROGRAMS = {"wakeup": wakeup, "seqwake": seqwake, "function": function, "access": access, "power": power, "standby": standby,
-            "sequence": sequence, "asleep": asleep, "idle": idle}
+            "sequence": sequence, "asleep": asleep}
 
 
 def main():
