@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import array_blocks  # noqa: E402
 import source_line  # noqa: E402
 
+from model import reference  # noqa: E402
+
 SUPPLIES = (1.32, 1.08, 0.84, 0.6)
 SOURCE_STEP = 0.05
 SOURCE_TOP = 0.45
@@ -269,23 +271,11 @@ def pins(high):
 
 def raw_last_point(path):
     """{name: value} of every variable at the last point of an ngspice ASCII raw file."""
-    if not path.exists():
-        raise BlockError(f"{path.name} was not written")
-    text = path.read_text()
     try:
-        head, values = text.split("Values:", 1)
-        count = int(next(line for line in head.splitlines() if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in head.splitlines() if line.startswith("No. Points:")).split(":")[1])
-        listing = head.split("\nVariables:", 1)[1].split("\n")
-        names = [line.split()[1] for line in listing if line.strip()]
-        words = values.split()
-        last = words[-count:]
-        found = {name: float(word) for name, word in zip(names, last)}
-    except (ValueError, IndexError, StopIteration) as error:
-        raise BlockError(f"{path.name} is not an ngspice raw file: {error}") from None
-    if len(names) != count or len(words) != points * (count + 1) or points < 2:
-        raise BlockError(f"{path.name}: {len(words)} values for {points} points of {count} variables")
-    return found
+        columns = reference.read_raw(path)
+    except reference.ReferenceRunError as error:
+        raise BlockError(str(error)) from None
+    return {name: values[-1] for name, values in columns.items()}
 
 
 # nodes that a bench source drives: a nodeset on one leaves the operating point without a solution

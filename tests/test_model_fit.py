@@ -154,7 +154,7 @@ def test_lost_cells_fail(tmp_path):
 
 def test_raw_last_point(tmp_path):
     raw = tmp_path / "run.raw"
-    raw.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+    raw.write_text("Title: t\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
                    "\t2\tv(x.b)\tvoltage\nValues:\n 0\t0\n\t0.1\n\t0.2\n 1\t1e-9\n\t1.2\n\t0.3\n")
     assert blocks.raw_last_point(raw) == {"time": 1e-9, "v(a)": 1.2, "v(x.b)": 0.3}
     raw.write_text(raw.read_text().replace("\t0.3\n", ""))

@@ -86,6 +86,23 @@ The CI run took 1493 s on eight cores. Each bench's runs took the CPU minutes be
 | core_leakage | 1 | 0.3 |
 | all | 477 | 182.1 |
 
+## Model
+
+The real-number model (model/budlow_model.sv) is the analog macro at the level of spice/macro.spice without its sequencer. It writes and reads like the macro, blocks every access while ACC_EN is low, and carries the sleep latch, the footer, the sequencer's reset release and its supply switch. In sleep it solves the source line where the array's current equals that of the clamp and the footer, and draws the sum of the array's current, the core's other current (the footer's gate buffer and the junctions) and the periphery's. It has no source-line dynamics and draws no dynamic current.
+
+The array's current per cell is the sum of four terms, with vs the source line, vc = VDD - vs and D(v) = 1 - exp(-v/vt):
+
+| Term | Current |
+|---|---|
+| access device, low side | access_i0 exp((-(1 + body_effect + access_dibl) vs + access_dibl (VDD - 1.2 V)) / (n vt)) D(vc) |
+| off pull-down | pulldown_i0 exp((-(body_effect + dibl) vs + dibl (VDD - 1.2 V)) / (n vt)) D(vc) |
+| off pull-up | pullup_i0 exp(pullup_dibl (vc - 1.2 V) / vt) D(vc) |
+| gate tunnelling of the on devices | gate_i0 exp(gate_slope (vc - 1.2 V) + gate_curvature (vc - 1.2 V)^2) |
+
+The clamp draws clamp_i0 ln^2(1 + exp((vs - clamp_threshold_v) / (2 n vt))) D(vs), from weak into moderate inversion, and the footer footer_i0 exp(footer_dibl (vs - 0.3 V) / vt) D(vs). The periphery is tabulated by state, asleep and awake, against VDD, with the sequencer's supply where its switch's off current meets the sequencer's own leakage. At the cold corners the tunnelling term carries most of the array's current (note Array current at the cold corners is gate tunnelling).
+
+The model bench (`python3 -m model.bench`, a command bench of signoff/budlow.toml) fits these at each corner from block runs of the same netlists. The extracted core runs in sleep with its source line held from 0 V to half the supply, at most 0.45 V, in 50 mV steps, at 1.32, 1.08, 0.84 and 0.6 V and at the corner's own supply, with probes on the clamp, the footer and every off pull-up. The periphery runs without the core, asleep and awake, as a DC sweep of the supply from 1.32 V down to 0.6 V in 0.12 V steps, started from the nodes of a run from power-up (note Periphery currents for the model, from transients and from lone operating points). The bench then runs the model in Icarus with the sequencer's RTL, and compares its standby current with a transistor standby of the whole macro. That run starts from the core's own operating point in sleep, with every cell and the source line set by .ic and the sleep latch set, and lasts until the source line drifts less than 1 mV in 20 us (note Source line dragged up by the supply ramp). `make model` runs it at all five corners and records the figures in doc/records.md.
+
 ## Use
 
 | Command | What it does |
@@ -93,6 +110,7 @@ The CI run took 1493 s on eight cores. Each bench's runs took the CPU minutes be
 | `make typ` | builds the sequencer and the stimulus, then runs the whole macro at tt with the sequencer in co-simulation: checkerboard written, writes tried in sleep, 5 ms of sleep, wake and read-back |
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; about 50 minutes on eight cores and 370 minutes of CPU, recorded in doc/records.md |
+| `make model` | the model bench at all five corners: block runs, fit, the model in Icarus and the settled transistor standby, recorded in doc/records.md (about 90 s of CPU a corner) |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, with the resistance of its source line and ground return in build/layout/core_return.sp, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 | `make -f layout/layout.mk ties` | the worst distance on the GDS from a diffusion to its substrate or well tie, which the kit deck's LU.b test can't give |
@@ -102,7 +120,7 @@ The CI run took 1493 s on eight cores. Each bench's runs took the CPU minutes be
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang built in), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Python 3 with pytest and NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project. `signoff` simulates every row of the specification at its corners and samples and prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated sequencer and the model), Yosys (with read_slang built in), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Python 3 with pytest and NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project. `signoff` simulates every row of the specification at its corners and samples and prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -111,9 +129,10 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slan
 | spice/ | one subcircuit a file: bitcell, source_driver, core, row_decoder, column_driver, sense_amp, column, control, sleep_control, macro, budlow |
 | layout/ | the core's layout script, the tie-distance measure, the plot and the make targets (layout/layout.mk) |
 | rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper and its build (rtl/seq.mk) |
-| benches/ | ngspice decks of the rows and of single design questions, the harness that every macro bench shares, and the settled-source-line guard of the wake-up bench |
+| benches/ | ngspice decks of the rows and of single design questions, the harness that every macro bench shares, the settled-source-line guard of the wake-up bench, and the model's block decks (benches/model) |
 | scripts/ | the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, and the CPU minutes of a signoff run |
 | measure/ | hold and read SNM, access time, standby current, active power and the function read-back, in Python |
-| tests/ | tests of the measurements, generators, layout measures and the sequencer; tests/cases holds their inputs and tests/faults the planted layout fault |
+| model/ | the real-number model of the macro and its bench in SystemVerilog, and the model bench in Python: block runs, fit, the transistor standby and the record |
+| tests/ | tests of the measurements, generators, layout measures, the model and its fit, and the sequencer; tests/cases holds their inputs and tests/faults the planted faults, one in the layout and two in circuits |
 | signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the configurations run outside CI (signoff/sweeps) |
 | doc/ | the design review table, the records of runs outside CI, the layout plot, and doc/notes, one note for every design failure met on the way |
