@@ -2,27 +2,41 @@
 """Minutes of each bench's runs in a signoff run folder, from the times its files were written.
 
 A run's time is from the writing of its deck (run.sp) to the last write of its
-log (run.log).  ngspice runs on one thread, so while no more runs start than
-there are cores, the run's wall time is its CPU time.
+log (run.log), or for a command bench from its command line (command.log.cmd)
+to the last write of its output (command.log).  ngspice runs on one thread, so
+while no more runs start than there are cores, the run's wall time is its CPU
+time.  A planted fault's runs, in a folder faults/NAME/run/spec, are counted
+under the bench's name and the fault's.
 """
 import argparse
 import pathlib
 import sys
 
 
+RUNS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
+def label(spec, bench):
+    parts = pathlib.Path(spec).resolve().parts
+    if len(parts) >= 4 and parts[-4] == "faults" and parts[-2:] == ("run", "spec"):
+        return f"{bench} (fault {parts[-3]})"
+    return bench
+
+
 def run_minutes(spec):
     """{bench: [minutes of each run]} below SPEC/BENCH/RUN/."""
     benches = {}
-    for deck in sorted(pathlib.Path(spec).glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        if not log.is_file():
-            raise ValueError(f"{deck.parent}: run.log is missing")
-        seconds = log.stat().st_mtime - deck.stat().st_mtime
-        if seconds < 0:
-            raise ValueError(f"{deck.parent}: the log is older than the deck")
-        benches.setdefault(deck.parent.parent.name, []).append(seconds / 60)
+    for start_name, end_name in RUNS:
+        for start in sorted(pathlib.Path(spec).glob(f"*/*/{start_name}")):
+            end = start.with_name(end_name)
+            if not end.is_file():
+                raise ValueError(f"{start.parent}: {end_name} is missing")
+            seconds = end.stat().st_mtime - start.stat().st_mtime
+            if seconds < 0:
+                raise ValueError(f"{start.parent}: {end_name} is older than {start_name}")
+            benches.setdefault(label(spec, start.parent.parent.name), []).append(seconds / 60)
     if not benches:
-        raise ValueError(f"{spec}: no run folder with a run.sp")
+        raise ValueError(f"{spec}: no run folder with a run.sp or a command.log.cmd")
     return benches
 
 
