@@ -8,7 +8,7 @@ benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). The drawn core was read the same way, with its layout
 script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
 design as it was, and the design carries its fix. The last column gives the
-state from one run, the clean-clone CI run of commit a328c30
+state from one run, the clean-clone CI run of commit 3a0a871
 (build/signoff/budlow/spec/table.md), unless the row names another run.
 
 .. list-table::
@@ -87,13 +87,16 @@ state from one run, the clean-clone CI run of commit a328c30
      - The macro bench stops CLK and sleeps 5 ms at every corner, with a
        maximum step of 10 us. The standby bench starts from the data that the
        array powers up with instead of writing it, and checks that every cell
-       holds it to the end.
+       holds it to the end. The model bench's transistor standby starts the
+       whole macro from the core's own operating point in sleep and runs
+       until VSSC drifts less than 1 mV in 20 us.
      - Macro bench prints vssc_at_wake_mv at every corner, to be within 10 mV
        of offset.offset_mv. Standby bench prints cells_lost and stops unless
        all 256 cells held.
      - passes: VSSC at the release within 0.4 mV of the offset bench at every
        corner; no cell lost at ff_hot; no cell lost in the 30 standby
-       samples of make corners
+       samples of make corners; the model bench's transistor standby ended
+       within 2.5 mV of the core's operating point at every corner
    * - R7
      - A clock running in sleep costs microamperes in a powered sequencer.
      - serious
@@ -111,11 +114,12 @@ state from one run, the clean-clone CI run of commit a328c30
        minutes. The snm deck no longer holds the core, and the power program
        is shorter.
      - CI prints its run time and the CPU minutes of each bench's runs.
-     - not met (pending): an snm sample takes 2.4 s and a saoffset sample 4.5 s,
-       within 5 s, but one function run takes 19.1 minutes against 10,
-       and power, access, standby and wake-up take 11.6, 7.2, 7.1 and 4.2
-       minutes against 3. CI took 1493 s, within the 30-minute aim, and
-       182 CPU minutes
+     - not met (pending): an snm sample takes 2.1 s and a saoffset sample 4.2 s,
+       within 5 s, but one function run takes 17.8 minutes against 10,
+       and power, access, standby and wake-up take 10.3, 6.8, 6.7 and 3.7
+       minutes against 3. CI took 1573 s, within the 30-minute aim, and
+       182 CPU minutes with the model bench (13.1) and the two planted
+       circuit faults (6.1)
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -247,7 +251,7 @@ state from one run, the clean-clone CI run of commit a328c30
        Newton iterations; trtol 7 and chgtol 1e-13 stopped runs at some
        corners, so they are not used.
      - CI prints its run time.
-     - passes: each function run took 19.1 minutes, within 20, and CI 1493 s
+     - passes: each function run took at most 17.8 minutes, within 20, and CI 1573 s
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.

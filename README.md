@@ -38,7 +38,7 @@ sleep. Every analog block is hand-written SPICE on the kit's lv MOS.
 
 ## Results
 
-The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit a328c30 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 3a0a871 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
@@ -70,23 +70,26 @@ Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at
 
 ### CPU time
 
-The CI run took 1493 s on eight cores. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck and log (scripts/run_times.py, which .ci/run prints). A machine with two cores would need about half the sum in wall time. Two earlier clean-clone runs of the same netlists with the coarse supply ramp in four benches, of commits afb7816 and f940f98, summed 165 and 177 minutes in 1332 and 1437 s, so the sum moves by several percent from run to run.
+The CI run took 1573 s on eight cores. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the two planted circuit faults included. A machine with two cores would need about half the sum in wall time. The clean-clone run of the previous commit, eb27fe8, with the same netlists, took 1727 s and 197.5 minutes in all, so the sum moves by several percent from run to run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 5 | 95.6 |
-| seqwake | 5 | 20.2 |
-| snm | 300 | 11.9 |
-| power | 1 | 11.6 |
-| saoffset | 150 | 11.3 |
-| access | 1 | 7.2 |
-| standby | 1 | 7.1 |
-| split | 2 | 6.7 |
-| bounce | 5 | 4.4 |
-| wakeup | 1 | 4.2 |
-| offset | 5 | 1.6 |
-| core_leakage | 1 | 0.3 |
-| all | 477 | 182.1 |
+| macro | 5 | 86.6 |
+| seqwake | 5 | 16.7 |
+| model | 5 | 13.1 |
+| snm | 300 | 10.7 |
+| saoffset | 150 | 10.5 |
+| power | 1 | 10.3 |
+| access | 1 | 6.8 |
+| standby | 1 | 6.7 |
+| split | 2 | 5.3 |
+| bounce | 5 | 4.3 |
+| bounce, fault decoder_select_stack | 5 | 3.8 |
+| wakeup | 1 | 3.7 |
+| model, fault sequencer_switch_gate_supply | 1 | 2.3 |
+| offset | 5 | 1.0 |
+| core_leakage | 1 | 0.2 |
+| all | 488 | 182.2 |
 
 ## Model
 
