@@ -12,39 +12,49 @@ from model.reference import ReferenceRunError
 CASES = Path(__file__).parent / "cases"
 PREFIX = "xdut.xmacro."
 
+sys.path.insert(0, str(CASES))
+import reference_generate  # noqa: E402
 
-def case(name):
-    return CASES / f"reference_{name}"
+
+@pytest.fixture(scope="module")
+def raw_cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    reference_generate.write_raw_cases(folder)
+    return folder
 
 
-def test_cells_held_at_the_last_point():
-    columns = reference.read_raw(case("held.raw"))
+def case(name, raw_cases=None):
+    return (raw_cases if name.endswith(".raw") else CASES) / f"reference_{name}"
+
+
+def test_cells_held_at_the_last_point(raw_cases):
+    columns = reference.read_raw(case("held.raw", raw_cases))
     assert len(columns) == 514
     assert reference.cells_held(columns, PREFIX, 1.2, 0.25) == 256
 
 
-def test_flipped_and_marginal_cells_are_lost():
-    columns = reference.read_raw(case("lost.raw"))
+def test_flipped_and_marginal_cells_are_lost(raw_cases):
+    columns = reference.read_raw(case("lost.raw", raw_cases))
     assert reference.cells_held(columns, PREFIX, 1.2, 0.25) == 254
 
 
-def test_margin_follows_the_source_line():
+def test_margin_follows_the_source_line(raw_cases):
     # with VSSC taken at 1.0 V the margin is 0.1 V, which the marginal cell's 0.465 V split clears
-    columns = reference.read_raw(case("lost.raw"))
+    columns = reference.read_raw(case("lost.raw", raw_cases))
     assert reference.cells_held(columns, PREFIX, 1.2, 1.0) == 255
     assert reference.cells_held(columns, PREFIX, 1.2, 0.0) == 254
 
 
-def test_source_line_at_the_supply_fails():
-    columns = reference.read_raw(case("held.raw"))
+def test_source_line_at_the_supply_fails(raw_cases):
+    columns = reference.read_raw(case("held.raw", raw_cases))
     with pytest.raises(ReferenceRunError, match="not below the supply"):
         reference.cells_held(columns, PREFIX, 1.2, 1.2)
 
 
 @pytest.mark.parametrize("name, message", [("truncated", "truncated"), ("garbled", "not numeric")])
-def test_broken_raw_fails(name, message):
+def test_broken_raw_fails(name, message, raw_cases):
     with pytest.raises(ReferenceRunError, match=message):
-        reference.read_raw(case(f"{name}.raw"))
+        reference.read_raw(case(f"{name}.raw", raw_cases))
 
 
 def test_missing_raw_fails(tmp_path):
@@ -52,8 +62,8 @@ def test_missing_raw_fails(tmp_path):
         reference.read_raw(tmp_path / "cells.raw")
 
 
-def test_missing_cell_node_fails():
-    columns = reference.read_raw(case("held.raw"))
+def test_missing_cell_node_fails(raw_cases):
+    columns = reference.read_raw(case("held.raw", raw_cases))
     del columns[f"v({PREFIX}xcore.xr3c4_q)"]
     with pytest.raises(ReferenceRunError, match="xr3c4_q"):
         reference.cells_held(columns, PREFIX, 1.2, 0.25)
