@@ -47,3 +47,23 @@ Scratch runs under build/scratch/seq, made by mkdeck.py there, with the synthesi
 | VDD_SEQ in sleep, settled | | | 3.4 mV | seq_leak_ff |
 
 The whole sequence ran at tt (seq_full_tt.sp, 20 us of sleep) and at ss_cold (seq_full_ss2.sp, 5 us of sleep) with WAKE = 2: reset release, READY two rising edges later, SLEEP sampled, SLEEP_ACK and the latch on the same falling edge, SEQ_RST_N low 1.3 ns (tt) and 2.0 ns (ss_cold) after SLEEP_ACK, CLK stopped, SLEEP falling, VDD_SEQ ramp, release and READY two rising edges after CLK restarts. VDD_SEQ fell only to 0.89 V (tt) and 0.98 V (ss_cold) in those sleeps, because the unpowered cells leak a few nanoamperes or less there. The wake decks above start from 0 V to cover the longest ramp.
+
+## Bench around the macro model
+
+rtl/bench/budlow_seq_model_bench.sv places budlow_seq inside the real-number model of the macro (model/budlow_model.sv), wired as in spice/budlow.spice, and runs in Icarus. CLK runs at 20 MHz and every other input changes when CLK falls, as in the macro benches. WAKE changes only while the sequencer is held in reset, because the counter compares with it on every edge. The bench expects READY to rise on the falling edge after the max(WAKE, 1)-th rising edge that the sequencer sees out of reset, and to stay low until then.
+
+| Case | Checked |
+|---|---|
+| reset from time zero, then release | outputs low and known under reset, READY after the count (WAKE = 3) |
+| sleep entry and exit, WAKE = 0 to 15 | READY held until the falling edge after SLEEP is sampled, latch set, footer off, sequencer in reset, source line at its offset, footer on at once when SLEEP falls, READY and ACC_EN after exactly the count, all 16 words read back |
+| accesses in sleep | a write of inverse data leaves the word unchanged, a read leaves Q unchanged |
+| SLEEP high for one cycle | latch never set, a write in the sampling cycle kept, READY back after one wake count |
+| CLK stopped after the entry edge | asleep for 100 cycles with every word held, still asleep when CLK restarts |
+| SLEEP falling with CLK stopped | footer on and sequencer released at once, READY low until CLK resumes, then after exactly the count |
+| RST_N low in sleep | latch cleared, sequencer in reset, writes blocked; released with SLEEP still high, the macro sleeps again |
+| RST_N low in sleep, SLEEP falling under reset | READY after the count from the release |
+| whole run | no unknown output after time zero, no output change while CLK is high, 21 sleep entries |
+
+rtl/bench/budlow_seq_reset_bench.sv repeats the reset test of tests/seq/tb_budlow_seq_reset.sv, carries on to READY, and counts every unknown output bit one nanosecond after each CLK edge and at each check. `python3 scripts/seq_bench.py` compiles and runs both benches and prints failures and checks summed over the two, and the reset bench's reset_unknowns. It is the bench seq in signoff/budlow.toml.
+
+`signoff sim signoff/budlow.toml seq --corner tt` printed failures = 0, checks = 746 and reset_unknowns = 0, in 0.3 CPU seconds for the command (1.4 s with signoff itself). The planted fault tests/faults/wake_count_early.patch, which compares the counter with WAKE less one, gave failures = 29 in a patched copy (READY one cycle early wherever WAKE is 2 or more, and 15 cycles late for WAKE = 0).
