@@ -42,7 +42,8 @@ class Program:
             self.events.pop()
         self.events.append((self.time, dict(self.state)))
 
-    def cycle(self, ce=0, we=0, address=0, data=0, sleep=None, rst_n=None, kind=None, clock=True):
+    def cycle(self, ce=0, we=0, address=0, data=0, sleep=None, rst_n=None, kind=None, clock=True,
+              period=PERIOD_NS):
         """One clock period; inputs for it are applied at the falling edge before it."""
         inputs = {"ce": ce, "we": we}
         inputs.update({f"a{i}": (address >> i) & 1 for i in range(4)})
@@ -52,7 +53,7 @@ class Program:
         if rst_n is not None:
             inputs["rst_n"] = rst_n
         self._set(**inputs)
-        self.time += PERIOD_NS / 2
+        self.time += period / 2
         rise = self.time
         if clock:
             self._set(clk=1)
@@ -61,7 +62,7 @@ class Program:
             self.reads.append((self.edges, data))
         if kind:
             self.ops.append((kind, rise, address, data))
-        self.time += PERIOD_NS / 2
+        self.time += period / 2
         self._set(clk=0)
         return rise
 
@@ -299,6 +300,19 @@ def asleep(wait_us=2.0):
     return program
 
 
+def sleep_clock(quiet_us=40.0, slow_cycles=10, slow_period_ns=31250.0, fast_cycles=40):
+    """Asleep from power-up, CLK stopped, then running at 32 kHz and at 20 MHz, each between two marks."""
+    program = asleep(quiet_us)
+    program.mark("slow")
+    for _ in range(slow_cycles):
+        program.cycle(period=slow_period_ns)
+    program.mark("fast")
+    for _ in range(fast_cycles):
+        program.cycle()
+    program.mark("end")
+    return program
+
+
 def power_up_pattern(prefix):
     """(cell, stored) for every cell: the inverse checkerboard that write_start sets."""
     for row in range(WORDS):
@@ -358,7 +372,7 @@ def write_cell_check(folder, program, mark):
 
 
 PROGRAMS = {"wakeup": wakeup, "seqwake": seqwake, "function": function, "access": access, "power": power, "standby": standby,
-            "sequence": sequence, "asleep": asleep}
+            "sequence": sequence, "asleep": asleep, "sleep_clock": sleep_clock}
 
 
 def main():
