@@ -1,0 +1,20 @@
+current_design budlow_seq
+
+set clk_period 50.0
+
+create_clock -name clk -period $clk_period [get_ports CLK]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# a fifth of the period outside on each side, counted from CLK at the pin
+set inputs [all_inputs -no_clocks]
+set outputs [all_outputs]
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $inputs
+set_input_delay -clock clk -min 0.0 $inputs
+set_output_delay -clock clk -max [expr {0.2 * $clk_period}] $outputs
+set_output_delay -clock clk -min 0.0 $outputs
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 $outputs
+
+set_max_fanout 8 [current_design]
