@@ -11,7 +11,7 @@ CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 include rtl/seq.mk
 include layout/layout.mk
 
-.PHONY: all build stimulus typ corners crossed model flow test check clean
+.PHONY: all build stimulus typ corners crossed model seq flow test check clean
 
 all: build
 
@@ -32,6 +32,10 @@ typ: build
 # the mismatch rows too long for CI; the configuration holds every row, and only these are run
 corners: build
 	$(SIGNOFF) run signoff/sweeps/corners.toml --only spec --items '*_mismatch'
+
+# the sequencer's bench in the model, its reset test and the OpenROAD flow, as CI runs them
+seq: build
+	$(SIGNOFF) sim signoff/budlow.toml seq flow --corner tt --out build/seq_run
 
 # the model bench at every corner, its figures written beside the transistors' into doc/records.md
 model: build
