@@ -11,7 +11,7 @@ CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 include rtl/seq.mk
 include layout/layout.mk
 
-.PHONY: all build stimulus typ corners crossed model seq flow test check clean
+.PHONY: all build stimulus typ corners crossed model seq flow datasheet test check clean
 
 all: build
 
@@ -46,6 +46,16 @@ model: build
 flow:
 	flow/run.sh
 	$(PYTHON) scripts/flow_report.py
+
+# the benches that CI runs at one corner, at every corner, a clock in sleep, and the butterfly of the
+# hold SNM row's corner, recorded in doc/records.md with the datasheet's plots
+datasheet: build
+	$(SIGNOFF) sim signoff/sweeps/datasheet.toml standby access power wakeup --corner $(MODEL_CORNERS) --out build/datasheet
+	$(SIGNOFF) sim signoff/sweeps/datasheet.toml sleep_clock --corner ff_hot,fs_hot --out build/datasheet_clock
+	$(SIGNOFF) sim signoff/budlow.toml snm --corner ff_hot --samples 30 --at vdd=1.08 --out build/datasheet_snm
+	$(PYTHON) scripts/datasheet_record.py build/datasheet/spec build/datasheet_clock/spec doc/records.md
+	$(PYTHON) scripts/plots.py access build/datasheet/spec/access/ss_cold build/stim/access.ops doc/access.png
+	$(PYTHON) scripts/plots.py butterfly doc/butterfly.png build/datasheet_snm/spec/snm/*
 
 # each block's shortest bench at the crossed corners
 crossed: build

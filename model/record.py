@@ -59,12 +59,12 @@ def section(records, run):
     return "\n".join(lines)
 
 
-def replace_section(text, new):
-    """The document with its model section replaced, or appended where it has none."""
-    if HEADING not in text:
+def replace_section(text, new, heading=HEADING):
+    """The document with the section under heading replaced, or appended where it has none."""
+    if heading not in text:
         return text.rstrip("\n") + "\n\n" + new
-    start = text.index(HEADING)
-    following = text.find("\n## ", start + len(HEADING))
+    start = text.index(heading)
+    following = text.find("\n## ", start + len(heading))
     end = len(text) if following < 0 else following + 1
     return text[:start] + new + ("\n" + text[end:] if following >= 0 else "")
 
