@@ -63,13 +63,15 @@ def section(runs, clock_runs, run):
     lines = [HEADING, "",
              f"Written by `make datasheet` (scripts/datasheet_record.py) from {run}, with the extracted core and",
              "the other blocks as schematics. CI runs these benches at one corner each. A figure that a run did",
-             "not print is written as stopped.", ""]
+             "not print is written as stopped; the standby bench waits 1 ms in sleep, which settles the source",
+             "line at the hot corners only, and its measure stops where a window has not settled.", ""]
     for bench in ("standby", "access", "power", "wakeup"):
         lines += [f"### {bench}", ""] + table(runs, bench, CORNERS) + [""]
     lines += ["### sleep_clock", "",
               "Asleep from power-up, CLK stopped for 40 us, then 10 cycles at 32 kHz and 40 cycles at 20 MHz, each",
-              "settled current taken over its own window. The CLK driver's figure is the charge that it gives the",
-              "CLK pin on the rising edges, as a mean current, which its own supply provides.", ""]
+              "settled current taken over its own window. The CLK driver's figure is the mean of the current that",
+              "flows from the driver into the CLK pin, counted only while it flows that way: the charge of the",
+              "rising edges and the pin's leakage while CLK is high, which the driver's own supply provides.", ""]
     lines += table(clock_runs, "sleep_clock", ("ff_hot", "fs_hot")) + [""]
     return "\n".join(lines)
 
