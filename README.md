@@ -9,7 +9,9 @@ access transistors then see a negative gate-source voltage, and the off
 pull-downs gain body bias and lose drain bias (Review and future prospects of
 low-voltage RAM circuits, Section 4, Offset source driving). The sleep
 sequencer, the only synthesised logic, sits behind a PMOS switch that opens in
-sleep. Every analog block is hand-written SPICE on the kit's lv MOS.
+sleep. Every analog block is hand-written SPICE on the kit's lv MOS. The
+datasheet (doc/datasheet.md) describes the macro to a user: its pins, the timing
+of an access and of sleep, and its figures over the corners with their runs.
 
 ## Block diagram
 
@@ -64,9 +66,10 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | hold SNM at 0.95 V, stretch | at least 100 mV | 199.9 mV | sf_cold | stretch, met |
 | model standby against the settled transistor standby | at most 25 % | 2.02 % | tt | met, model fitted to block runs of the extracted core, transistors with the extracted core |
 | model standby in sleep, every bit held (own row) | at most 160 nA | 116.0 nA | ff_hot | met, model |
-| routed sequencer, worst setup and hold slack at the slow and fast Liberty with a 5 % derate (own rows) | at least 0 ns | 13.248 ns setup, 0.106 ns hold | slow for setup, fast for hold | met, one `signoff sim` of the flow bench, not yet in a CI run |
-| routed sequencer, detailed route and antenna violations (own row) | at most 0 | 0 | | met, one `signoff sim` of the flow bench, not yet in a CI run |
-| sequencer bench, reset test | | not built | | pending |
+| sequencer's self-checking bench in the model | 0 failures, at least 16 checks | 0 failures of 746 checks | | met, RTL in the model |
+| sequencer's reset test in Icarus | 0 unknown outputs | 0 | | met, RTL |
+| routed sequencer, worst setup and hold slack at the slow and fast Liberty with a 5 % derate | at least 0 ns | 13.248 ns setup, 0.106 ns hold | slow for setup, fast for hold | met, routed kit cells |
+| routed sequencer, detailed route and antenna violations | at most 0 | 0 | | met, routed kit cells |
 
 Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. Both planted circuit faults were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, and the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
 
@@ -118,6 +121,8 @@ The model bench (`python3 -m model.bench`, a command bench of signoff/budlow.tom
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; about 50 minutes on eight cores and 370 minutes of CPU, recorded in doc/records.md |
 | `make model` | the model bench at all five corners: block runs, fit, the model in Icarus and the settled transistor standby, recorded in doc/records.md (about 90 s of CPU a corner) |
+| `make seq` | the sequencer's bench in the model, its reset test and the flow, as CI runs them (about 1.5 CPU minutes) |
+| `make datasheet` | the standby, access, power and wake-up benches at all five corners, a clock running in sleep at ff_hot and fs_hot, and the snm bench at ff_hot for the butterfly plot, recorded in doc/records.md with the plots of doc/datasheet.md (about 170 CPU minutes) |
 | `make flow` | the sequencer's RTL through the stock OpenROAD flow on sg13g2_stdcell up to routing and the final report, in build/flow, then OpenSTA at the slow and fast Liberty with a 5 % derate, and the slacks and route violations that the flow bench prints (about 1.5 CPU minutes) |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, with the resistance of its source line and ground return in build/layout/core_return.sp, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
@@ -128,7 +133,7 @@ The model bench (`python3 -m model.bench`, a command bench of signoff/budlow.tom
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated sequencer and the model), Yosys (with read_slang built in), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with its platform ihp-sg13g2, OpenROAD and OpenSTA (`sta`), Python 3 with pytest and NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project. `signoff` simulates every row of the specification at its corners and samples and prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated sequencer and the model), Yosys (with read_slang built in), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with its platform ihp-sg13g2, OpenROAD and OpenSTA (`sta`), Python 3 with pytest and NumPy (and matplotlib for the plots of `make datasheet`), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the project. `signoff` simulates every row of the specification at its corners and samples and prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -136,7 +141,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated 
 |---|---|
 | spice/ | one subcircuit a file: bitcell, source_driver, core, row_decoder, column_driver, sense_amp, column, control, sleep_control, macro, budlow |
 | layout/ | the core's layout script, the tie-distance measure, the plot and the make targets (layout/layout.mk) |
-| rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper and its build (rtl/seq.mk) |
+| rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper, its build (rtl/seq.mk), and its benches in the model and for the reset test (rtl/bench) |
 | flow/ | the sequencer's configuration, constraints and track and route settings for the stock OpenROAD flow, the script that runs it, and the OpenSTA script of its corner timing |
 | benches/ | ngspice decks of the rows and of single design questions, the harness that every macro bench shares, the settled-source-line guard of the wake-up bench, and the model's block decks (benches/model) |
 | scripts/ | the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, the CPU minutes of a signoff run, and the reader of the flow's timing and route reports |
