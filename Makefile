@@ -11,7 +11,7 @@ CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 include rtl/seq.mk
 include layout/layout.mk
 
-.PHONY: all build stimulus typ corners crossed model test check clean
+.PHONY: all build stimulus typ corners crossed model sweep-vdd test check clean
 
 all: build
 
@@ -37,6 +37,11 @@ corners: build
 model: build
 	$(SIGNOFF) sim signoff/budlow.toml model --corner $(MODEL_CORNERS) --out build/model
 	$(PYTHON) -m model.record build/model/spec/model doc/records.md
+
+# retention over supply and temperature: the model's standby and offset, the transistors' data-loss supply
+sweep-vdd: build
+	rm -rf build/sweep
+	$(PYTHON) scripts/sweep_vdd.py --out build/sweep doc/records.md
 
 # each block's shortest bench at the crossed corners
 crossed: build

@@ -171,6 +171,13 @@ def test_periphery_stub_keeps_the_ports():
         blocks.periphery_cells(".subckt top a\n.ends\n")
 
 
+def test_core_nodeset_at_the_highest_block_supply():
+    lines = blocks.core_nodeset(".subckt core a\n.ends\n", 1.32)
+    assert len(lines) == 257
+    assert all("={vdd}" not in line for line in lines)
+    assert all(line.count("=1.32") == 1 and line.count("=0") == 1 for line in lines[1:])
+
+
 def test_record_needs_every_corner(tmp_path):
     with pytest.raises(record.RecordError):
         record.load(tmp_path, corners=("tt",))
