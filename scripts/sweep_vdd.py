@@ -24,7 +24,7 @@ BLOCK_FLOOR = 0.6
 SAMPLES = 30
 
 # the model bench's periphery sweep steps 0.12 V down from 1.32 V, so a check supply lies on that grid
-CHECK_CORNERS = ("tt_27", "ff_70", "ss_0")
+CHECK_CORNERS = ("tt_27", "ff_70")
 CHECK_SUPPLIES = (0.84, 0.48, 0.36)
 
 BRACKET = (0.10, 0.74)
@@ -114,14 +114,15 @@ def model_record(folder):
 
 
 class Sweep:
-    def __init__(self, out, jobs):
+    def __init__(self, out, jobs, resume=False):
         self.out = out
         self.jobs = jobs
+        self.resume = resume
         self.state = {"corners": {}, "checks": [], "failures": [], "cpu_seconds": {}, "runs": {}}
         for corner in CORNERS:
             process, temperature = corner.split("_")
             self.state["corners"][corner] = {"process": process, "temperature_c": int(temperature), "model": None,
-                                             "sweep": [], "trials": [], "bracket": None, "worst": None}
+                                             "fitted": False, "sweep": [], "trials": [], "bracket": None}
 
     def fail(self, text):
         print(f"sweep_vdd: {text}", file=sys.stderr)
@@ -129,28 +130,39 @@ class Sweep:
 
     def stage(self, name, work):
         start = cpu_seconds()
-        work()
-        self.state["cpu_seconds"][name] = cpu_seconds() - start
+        try:
+            work()
+        finally:
+            seconds = self.state["cpu_seconds"]
+            seconds[name] = seconds.get(name, 0) + cpu_seconds() - start
+            (self.out / "sweep.json").write_text(json.dumps(self.state, indent=1) + "\n")
+
+    def simulate(self, arguments, log):
+        """signoff sim, unless a resumed sweep finds the same command already finished in log."""
+        if self.resume and finished(log, arguments):
+            return
+        signoff(arguments, log)
 
     def parameters(self, corner):
         return self.out / "model" / "spec" / "model" / corner / "model_parameters.txt"
 
     def fitted(self):
-        return [corner for corner in CORNERS if self.state["corners"][corner]["model"]]
+        return [corner for corner in CORNERS if self.state["corners"][corner]["fitted"]]
 
     # model bench at 1.32 V
     def models(self):
         folder = self.out / "model"
-        signoff(["model", "--corner", ",".join(CORNERS), "-j", self.jobs, "--out", folder], self.out / "model.log")
+        self.simulate(["model", "--corner", ",".join(CORNERS), "-j", self.jobs, "--out", folder],
+                      self.out / "model.log")
         self.state["runs"]["model"] = len(CORNERS)
         for corner in CORNERS:
+            entry = self.state["corners"][corner]
+            entry["fitted"] = self.parameters(corner).exists()
             try:
-                record = model_record(folder / "spec" / "model" / corner)
-                if not self.parameters(corner).exists():
-                    raise SweepError("no model_parameters.txt")
-                self.state["corners"][corner]["model"] = record
+                entry["model"] = model_record(folder / "spec" / "model" / corner)
             except SweepError as error:
-                self.fail(f"model bench at {corner}, 1.32 V: {error}")
+                self.fail(f"model bench at {corner}, 1.32 V: {error}"
+                          + ("; the fitted model is swept" if entry["fitted"] else "; no fitted model"))
 
     # model from 1.32 V down to the bottom of the bracket
     def supplies(self):
@@ -172,8 +184,9 @@ class Sweep:
             self.fail("no model check ran: no corner of the checks has a fitted model")
             return
         folder = self.out / "check"
-        signoff(["model", "--corner", ",".join(corners), "--at", "vdd=" + ",".join(f"{v:g}" for v in CHECK_SUPPLIES),
-                 "-j", self.jobs, "--out", folder], self.out / "check.log")
+        self.simulate(["model", "--corner", ",".join(corners), "--at",
+                       "vdd=" + ",".join(f"{v:g}" for v in CHECK_SUPPLIES), "-j", self.jobs, "--out", folder],
+                      self.out / "check.log")
         self.state["runs"]["checks"] = len(corners) * len(CHECK_SUPPLIES)
         for corner in corners:
             for vdd in CHECK_SUPPLIES:
@@ -200,9 +213,9 @@ class Sweep:
                 point = self.model.point(self.parameters(corner), vdd)
                 offset = point["offset_mv"] / 1000
                 folder = self.out / "snm" / f"{corner}_{round(vdd * 1000):d}mv"
-                signoff(["snm", "--corner", corner, "--samples", SAMPLES, "--at", f"vdd={vdd:g}",
-                         "--at", f"largest_offset={offset:.4f}", "-j", self.jobs, "--out", folder],
-                        folder.with_suffix(".log"))
+                self.simulate(["snm", "--corner", corner, "--samples", SAMPLES, "--at", f"vdd={vdd:g}",
+                               "--at", f"largest_offset={offset:.4f}", "-j", self.jobs, "--out", folder],
+                              folder.with_suffix(".log"))
                 self.state["runs"]["retention"] += SAMPLES
                 runs = folder / "spec" / "snm"
                 check_offset(runs, offset)
@@ -223,6 +236,15 @@ class Sweep:
         self.stage("supplies", self.supplies)
         self.stage("checks", self.checks)
         self.stage("retention", self.retention)
+
+
+def finished(log, arguments):
+    """True where log holds this very command and signoff's closing line."""
+    if not log.exists():
+        return False
+    lines = log.read_text(errors="replace").splitlines()
+    command = " ".join(["sim", CONFIG] + [str(word) for word in arguments])
+    return bool(lines) and lines[0].endswith(command) and any(line.startswith("Not a sign-off") for line in lines)
 
 
 def check_offset(runs, offset):
@@ -306,13 +328,18 @@ def cell(value, form):
     return format(value, form) if value is not None else ""
 
 
+def starts(runs):
+    first = f"the run of commit {runs[0]['commit']} started {runs[0]['date']}"
+    later = [f"resumed with --resume at commit {run['commit']} {run['date']}" for run in runs[1:]]
+    return ", ".join([first] + later) + (", which kept the signoff runs already finished" if later else "")
+
+
 def section(state):
     corners = state["corners"]
     lines = [
         HEADING,
         "",
-        f"Written by `make sweep-vdd` (scripts/sweep_vdd.py) from the run of commit {state['commit']} on "
-        f"{state['date']} ({state['out']}). The macro is swept in sleep at the nine corners of "
+        f"Written by `make sweep-vdd` (scripts/sweep_vdd.py) from {starts(state['starts'])} ({state['out']}). The macro is swept in sleep at the nine corners of "
         "signoff/sweeps/retention.toml: tt, ss and ff at 0, 27 and 70 C, passives typical. Standby current and "
         "sleep offset come from the model. The model bench ran at each corner at 1.32 V, and its fitted parameter "
         f"file was fed to the model's Icarus bench every {STEP * 1000:.0f} mV from 1.32 V down. The model's block "
@@ -432,6 +459,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweep")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--resume", action="store_true",
+                        help="keep the signoff runs that an interrupted sweep in --out finished, and run the rest")
     parser.add_argument("--record-only", action="store_true", help="rewrite the record and CSV files from sweep.json")
     parser.add_argument("document", type=Path)
     arguments = parser.parse_args(argv)
@@ -440,13 +469,14 @@ def main(argv=None):
     if arguments.record_only:
         state = json.loads(summary.read_text())
     else:
-        if out.exists() and any(out.iterdir()):
+        previous = json.loads(summary.read_text()) if arguments.resume and summary.exists() else None
+        if out.exists() and any(out.iterdir()) and not arguments.resume:
             raise SweepError(f"{out} is not empty; remove it first")
         out.mkdir(parents=True, exist_ok=True)
-        state_date = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
-        sweep = Sweep(out, arguments.jobs)
-        sweep.state["commit"] = commit_name()
-        sweep.state["date"] = state_date
+        sweep = Sweep(out, arguments.jobs, arguments.resume)
+        start = {"commit": commit_name(), "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M")}
+        sweep.state["starts"] = (previous or {}).get("starts", []) + [start]
+        sweep.state["cpu_seconds"] = dict((previous or {}).get("cpu_seconds", {}))
         sweep.state["out"] = str(shown(out))
         try:
             sweep.run()

@@ -120,3 +120,14 @@ def test_record_section_replaced_in_place():
     assert "old" not in out and "new" in out
     assert out.index("## A") < out.index(sweep_vdd.HEADING) < out.index("## B")
     assert sweep_vdd.replace_section("# Records\n", "## X\n").endswith("\n\n## X\n")
+
+
+def test_resume_keeps_only_the_same_finished_command(tmp_path):
+    log = tmp_path / "run.log"
+    arguments = ["snm", "--corner", "tt_27", "--samples", 30, "--at", "vdd=0.26"]
+    assert not sweep_vdd.finished(log, arguments)
+    log.write_text("signoff sim " + sweep_vdd.CONFIG + " snm --corner tt_27 --samples 30 --at vdd=0.26\nrow x\n")
+    assert not sweep_vdd.finished(log, arguments)
+    log.write_text(log.read_text() + "Not a sign-off. Configured netlists\n")
+    assert sweep_vdd.finished(log, arguments)
+    assert not sweep_vdd.finished(log, arguments[:-1] + ["vdd=0.27"])

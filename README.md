@@ -116,6 +116,7 @@ The model bench (`python3 -m model.bench`, a command bench of signoff/budlow.tom
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; about 50 minutes on eight cores and 370 minutes of CPU, recorded in doc/records.md |
 | `make model` | the model bench at all five corners: block runs, fit, the model in Icarus and the settled transistor standby, recorded in doc/records.md (about 90 s of CPU a corner) |
+| `make sweep-vdd` | the retention sweep of signoff/sweeps/retention.toml: the model bench at tt, ss and ff at 0, 27 and 70 C and 1.32 V, the fitted model in Icarus every 20 mV from 1.32 V down, the model bench with its transistor standby at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and a bisection on VDD with the snm bench's 30 samples for the data-loss supply, recorded in doc/records.md with CSV files for plotting in build/sweep |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, with the resistance of its source line and ground return in build/layout/core_return.sp, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 | `make -f layout/layout.mk ties` | the worst distance on the GDS from a diffusion to its substrate or well tie, which the kit deck's LU.b test can't give |
@@ -135,8 +136,8 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated 
 | layout/ | the core's layout script, the tie-distance measure, the plot and the make targets (layout/layout.mk) |
 | rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper and its build (rtl/seq.mk) |
 | benches/ | ngspice decks of the rows and of single design questions, the harness that every macro bench shares, the settled-source-line guard of the wake-up bench, and the model's block decks (benches/model) |
-| scripts/ | the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, and the CPU minutes of a signoff run |
-| measure/ | hold and read SNM, access time, standby current, active power and the function read-back, in Python |
+| scripts/ | the retention sweep, the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, and the CPU minutes of a signoff run |
+| measure/ | hold and read SNM, access time, standby current, active power, the function read-back and the data-loss supply, in Python |
 | model/ | the real-number model of the macro and its bench in SystemVerilog, and the model bench in Python: block runs, fit, the transistor standby and the record |
 | tests/ | tests of the measurements, generators, layout measures, the model and its fit, and the sequencer; tests/cases holds their inputs and tests/faults the planted faults, one in the layout and two in circuits |
 | signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the configurations run outside CI (signoff/sweeps) |
