@@ -26,7 +26,7 @@ module budlow_model #(
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real CHARGE = 1.602176634e-19;
     localparam integer ITERATIONS = 60;
-    localparam integer POINTS = 8;
+    localparam integer POINTS = 12;
     localparam integer SCALARS = 22;
 
     localparam integer ASLEEP = 0;

@@ -3,8 +3,10 @@ import argparse
 import csv
 import datetime
 import json
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -125,6 +127,7 @@ class Sweep:
                                              "fitted": False, "sweep": [], "trials": [], "bracket": None}
 
     def fail(self, text):
+        text = text.replace(f"{ROOT}/", "")
         print(f"sweep_vdd: {text}", file=sys.stderr)
         self.state["failures"].append(text)
 
@@ -198,7 +201,7 @@ class Sweep:
                 try:
                     check["run"] = model_record(folder / "spec" / "model" / f"{corner}_vdd_{vdd:g}")
                 except SweepError as error:
-                    check["failure"] = str(error)
+                    check["failure"] = str(error).replace(f"{ROOT}/", "")
                 if check["failure"]:
                     self.fail(f"model check at {corner}, {vdd:g} V: {check['failure']}")
                 self.state["checks"].append(check)
@@ -325,12 +328,29 @@ def standby_at(entry, vdd):
 
 
 def cell(value, form):
-    return format(value, form) if value is not None else ""
+    if value is None:
+        return ""
+    if form == "#.3g":
+        return significant(value)
+    return format(value, form)
+
+
+def quantity(value, unit, missing="", form="#.3g"):
+    return f"{cell(value, form)} {unit}" if value is not None else missing
+
+
+def significant(value, digits=3):
+    """value to digits significant figures, with no trailing point (116 nA, 0.211 nA)."""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
 
 
 def starts(runs):
     first = f"the run of commit {runs[0]['commit']} started {runs[0]['date']}"
-    later = [f"resumed with --resume at commit {run['commit']} {run['date']}" for run in runs[1:]]
+    later = [f"resumed with --resume at commit {run['commit']} {run['date']}"
+             + "".join(f" with its {stage} stage run again" for stage in run.get("rerun", [])) for run in runs[1:]]
     return ", ".join([first] + later) + (", which kept the signoff runs already finished" if later else "")
 
 
@@ -351,26 +371,31 @@ def section(state):
         f"bracket is {TOLERANCE * 1000:.0f} mV wide. A supply is lost where the worst cell of any sample has no "
         "square left in its butterfly (measure/retention.py), and the lowest supply found held is given with it.",
         "",
-        "| Corner | Data lost at | Lowest held supply | Worst hold SNM there | Offset there "
+        "| Corner | Highest supply lost | Lowest supply held | Worst hold SNM there | Offset there "
         "| Standby at 1.32 V, model | Standby at 1.32 V, transistors | Offset at 1.32 V, model | "
         "Offset at 1.32 V, transistors | Standby at the lowest held supply, model |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, entry in corners.items():
         model = entry["model"] or {}
+        if not model and standby_at(entry, TOP):
+            model = {"model": standby_at(entry, TOP), "transistors": {}}
+        missing = "stopped" if entry["fitted"] and not entry["model"] else ""
         kept = lowest_held(entry)
         trial = trial_at(entry, kept) if kept else None
         lines.append(
-            f"| {corner} | {cell(entry['bracket'][0] if entry['bracket'] else None, '.3f')} V "
-            f"| {cell(kept, '.3f')} V | {cell(trial and trial['snm_mv'], '.1f')} mV"
+            f"| {corner} | {quantity(entry['bracket'][0] if entry['bracket'] else None, 'V', '', '.3f')} "
+            f"| {quantity(kept, 'V', '', '.3f')} | {quantity(trial and trial['snm_mv'], 'mV', '', '.1f')}"
             f"{' (sample %d, probe %d)' % (trial['sample'], trial['probe']) if trial else ''} "
-            f"| {cell(trial and trial['offset_mv'], '.1f')} mV "
-            f"| {cell(model.get('model', {}).get('standby_na'), '#.3g')} nA "
-            f"| {cell(model.get('transistors', {}).get('standby_na'), '#.3g')} nA "
-            f"| {cell(model.get('model', {}).get('offset_mv'), '.1f')} mV "
-            f"| {cell(model.get('transistors', {}).get('offset_mv'), '.1f')} mV "
-            f"| {cell(trial and trial['standby_na'], '#.3g')} nA |")
-    lines += ["", "Standby current of the model against the supply, with its sleep offset in parentheses:", ""]
+            f"| {quantity(trial and trial['offset_mv'], 'mV', '', '.1f')} "
+            f"| {quantity(model.get('model', {}).get('standby_na'), 'nA')} "
+            f"| {quantity(model.get('transistors', {}).get('standby_na'), 'nA', missing)} "
+            f"| {quantity(model.get('model', {}).get('offset_mv'), 'mV', '', '.1f')} "
+            f"| {quantity(model.get('transistors', {}).get('offset_mv'), 'mV', missing, '.1f')} "
+            f"| {quantity(trial and trial['standby_na'], 'nA')} |")
+    lines += ["", "Standby current of the model against the supply, with its sleep offset in parentheses. The "
+              f"columns below {BLOCK_FLOOR:.2f} V are the model's extrapolation, and a supply below the lowest "
+              "held one is marked lost.", ""]
     header = "| Corner | " + " | ".join(f"{vdd:.2f} V" for vdd in TABLE_SUPPLIES) + " |"
     lines += [header, "|---|" + "---|" * len(TABLE_SUPPLIES)]
     for corner, entry in corners.items():
@@ -383,12 +408,13 @@ def section(state):
             elif kept is not None and vdd < kept - 1e-9:
                 words.append("lost")
             else:
-                words.append(f"{row['standby_na']:#.3g} nA ({row['offset_mv']:.0f} mV)")
+                words.append(f"{significant(row['standby_na'])} nA ({row['offset_mv']:.0f} mV)")
         lines.append(f"| {corner} | " + " | ".join(words) + " |")
 
     lines += ["", "The model against the transistors below 1.32 V, from `signoff sim signoff/sweeps/retention.toml "
               "model --corner NAME --at vdd=A,B`. That run fits its own model, with a block run at its own supply, "
-              "and the sweep's model is the one fitted at 1.32 V.", "",
+              "and the sweep's model is the one fitted at 1.32 V, so below "
+              f"{BLOCK_FLOOR:.2f} V the table checks its extrapolation.", "",
               "| Corner | VDD | Standby, sweep's model | Standby, the run's own model | Standby, transistors "
               "| Sweep's model against transistors | Offset, sweep's model | Offset, own model | Offset, transistors "
               "| CPU |",
@@ -396,15 +422,16 @@ def section(state):
     for check in state["checks"]:
         sweep, run = check["sweep"] or {}, check["run"]
         if run is None:
-            lines.append(f"| {check['corner']} | {check['vdd']:.2f} V | {cell(sweep.get('standby_na'), '#.3g')} nA "
-                         f"| stopped: {check['failure']} | | | {cell(sweep.get('offset_mv'), '.1f')} mV | | | |")
+            lines.append(f"| {check['corner']} | {check['vdd']:.2f} V | {quantity(sweep.get('standby_na'), 'nA')} "
+                         f"| stopped: {check['failure']} | | | {quantity(sweep.get('offset_mv'), 'mV', '', '.1f')} "
+                         "| | | |")
             continue
         transistors = run["transistors"]["standby_na"]
         error = (sweep["standby_na"] - transistors) / transistors * 100 if sweep else None
         lines.append(
-            f"| {check['corner']} | {check['vdd']:.2f} V | {cell(sweep.get('standby_na'), '#.3g')} nA "
-            f"| {run['model']['standby_na']:#.3g} nA | {transistors:#.3g} nA | {cell(error, '+.1f')} % "
-            f"| {cell(sweep.get('offset_mv'), '.1f')} mV | {run['model']['offset_mv']:.1f} mV "
+            f"| {check['corner']} | {check['vdd']:.2f} V | {quantity(sweep.get('standby_na'), 'nA')} "
+            f"| {significant(run['model']['standby_na'])} nA | {significant(transistors)} nA | {cell(error, '+.1f')} % "
+            f"| {quantity(sweep.get('offset_mv'), 'mV', '', '.1f')} | {run['model']['offset_mv']:.1f} mV "
             f"| {run['transistors']['offset_mv']:.1f} mV | {run['cpu_seconds']:.0f} s |")
 
     lines += ["", f"Supplies tried by the bisection, with the worst hold SNM of the {SAMPLES} samples:", "",
@@ -461,6 +488,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--resume", action="store_true",
                         help="keep the signoff runs that an interrupted sweep in --out finished, and run the rest")
+    parser.add_argument("--rerun", action="append", default=[], choices=["model", "checks"],
+                        help="with --resume, run this stage again in place of keeping its runs")
     parser.add_argument("--record-only", action="store_true", help="rewrite the record and CSV files from sweep.json")
     parser.add_argument("document", type=Path)
     arguments = parser.parse_args(argv)
@@ -474,7 +503,12 @@ def main(argv=None):
             raise SweepError(f"{out} is not empty; remove it first")
         out.mkdir(parents=True, exist_ok=True)
         sweep = Sweep(out, arguments.jobs, arguments.resume)
-        start = {"commit": commit_name(), "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M")}
+        start = {"commit": commit_name(), "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
+                 "rerun": arguments.rerun}
+        for stage in arguments.rerun:
+            name = {"model": "model", "checks": "check"}[stage]
+            shutil.rmtree(out / name, ignore_errors=True)
+            (out / f"{name}.log").unlink(missing_ok=True)
         sweep.state["starts"] = (previous or {}).get("starts", []) + [start]
         sweep.state["cpu_seconds"] = dict((previous or {}).get("cpu_seconds", {}))
         sweep.state["out"] = str(shown(out))

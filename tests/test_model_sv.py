@@ -265,6 +265,8 @@ def edit(text, old, new):
 EXAMPLE_TEXT = EXAMPLE.read_text()
 SLEEP_ROWS = [line for line in EXAMPLE_TEXT.splitlines() if line.startswith("sleep ")]
 AWAKE_ROWS = [line for line in EXAMPLE_TEXT.splitlines() if line.startswith("awake ")]
+# six supplies beyond the example's seven, one more than the model's table holds
+EXTRA = (1.56, 1.44, 0.48, 0.36, 0.24, 0.12)
 
 
 def without(prefix, keep):
@@ -298,9 +300,10 @@ BROKEN = {
     "one_awake_supply": (without("awake ", "awake 0.96 "), "awake table needs two supplies"),
     "no_sleep_table": ("".join(line for line in EXAMPLE_TEXT.splitlines(keepends=True) if not line.startswith("sleep ")),
                        "sleep table needs two supplies"),
-    "nine_sleep_supplies": (EXAMPLE_TEXT + "sleep 1.44 8.1e-08 0.0034 1.3e-09\nsleep 0.48 4.8e-08 0.0026 7.5e-10\n",
-                            "more than 8 sleep rows"),
-    "nine_awake_supplies": (EXAMPLE_TEXT + "awake 1.44 2.9e-07\nawake 0.48 1.27e-07\n", "more than 8 awake rows"),
+    "thirteen_sleep_supplies": (EXAMPLE_TEXT + "".join(f"sleep {supply} 4.8e-08 0.002 7.5e-10\n" for supply in EXTRA),
+                                "more than 12 sleep rows"),
+    "thirteen_awake_supplies": (EXAMPLE_TEXT + "".join(f"awake {supply} 1.27e-07\n" for supply in EXTRA),
+                                "more than 12 awake rows"),
     "empty": ("", "has no corner"),
 }
 

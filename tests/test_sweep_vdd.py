@@ -131,3 +131,9 @@ def test_resume_keeps_only_the_same_finished_command(tmp_path):
     log.write_text(log.read_text() + "Not a sign-off. Configured netlists\n")
     assert sweep_vdd.finished(log, arguments)
     assert not sweep_vdd.finished(log, arguments[:-1] + ["vdd=0.27"])
+
+
+@pytest.mark.parametrize("value, text", [(116.02, "116"), (0.2114, "0.211"), (5.71, "5.71"), (22.75, "22.8"),
+                                         (1234.5, "1234")])
+def test_three_significant_figures(value, text):
+    assert sweep_vdd.significant(value) == text
