@@ -385,7 +385,7 @@ def section(state):
         trial = trial_at(entry, kept) if kept else None
         lines.append(
             f"| {corner} | {quantity(entry['bracket'][0] if entry['bracket'] else None, 'V', '', '.3f')} "
-            f"| {quantity(kept, 'V', '', '.3f')} | {quantity(trial and trial['snm_mv'], 'mV', '', '.1f')}"
+            f"| {quantity(kept, 'V', '', '.3f')} | {quantity(trial and trial['snm_mv'], 'mV', '', '.2f')}"
             f"{' (sample %d, probe %d)' % (trial['sample'], trial['probe']) if trial else ''} "
             f"| {quantity(trial and trial['offset_mv'], 'mV', '', '.1f')} "
             f"| {quantity(model.get('model', {}).get('standby_na'), 'nA')} "
@@ -414,7 +414,8 @@ def section(state):
     lines += ["", "The model against the transistors below 1.32 V, from `signoff sim signoff/sweeps/retention.toml "
               "model --corner NAME --at vdd=A,B`. That run fits its own model, with a block run at its own supply, "
               "and the sweep's model is the one fitted at 1.32 V, so below "
-              f"{BLOCK_FLOOR:.2f} V the table checks its extrapolation.", "",
+              f"{BLOCK_FLOOR:.2f} V the table checks its extrapolation. Below {min(CHECK_SUPPLIES):.2f} V, the "
+              "lowest check, the model's figures are unchecked.", "",
               "| Corner | VDD | Standby, sweep's model | Standby, the run's own model | Standby, transistors "
               "| Sweep's model against transistors | Offset, sweep's model | Offset, own model | Offset, transistors "
               "| CPU |",
@@ -437,7 +438,7 @@ def section(state):
     lines += ["", f"Supplies tried by the bisection, with the worst hold SNM of the {SAMPLES} samples:", "",
               "| Corner | Supplies tried |", "|---|---|"]
     for corner, entry in corners.items():
-        tried = ", ".join(f"{trial['vdd']:.3f} V {trial['snm_mv']:.1f} mV" for trial in entry["trials"])
+        tried = ", ".join(f"{trial['vdd']:.3f} V {trial['snm_mv']:.2f} mV" for trial in entry["trials"])
         lines.append(f"| {corner} | {tried or 'none'} |")
 
     lines += [""]
@@ -473,8 +474,8 @@ def commit_name():
     name = commit.stdout.strip() or "unknown"
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                              text=True, cwd=ROOT).stdout.split("\n")
-    changed = [line for line in changed if line.strip() and not line.endswith("doc/records.md")]
-    return name + (" with uncommitted changes" if changed else "")
+    changed = [line[3:] for line in changed if line.strip() and not line.endswith("doc/records.md")]
+    return name + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
 
 
 def record(state, out, document):

@@ -173,3 +173,75 @@ than 1 mV in 20 us. CPU seconds are those of the bench's own process and its sim
 | fs_hot | 1.32 | 70 | 31.71 | 31.45 | 0.8 | 223.2 | 224.6 | 203.9 | 10.74 | 84 |
 
 The largest error is 2.0 % at tt, against the 25 % of the model's agreement row.
+
+## Retention sweep
+
+Written by `make sweep-vdd` (scripts/sweep_vdd.py) from the run of commit c8e37a3 started 2026-12-21 14:18, resumed with --resume at commit 0aae211 with uncommitted changes to signoff/pending 2026-12-21 14:46 with its checks stage run again, which kept the signoff runs already finished (build/sweep). The macro is swept in sleep at the nine corners of signoff/sweeps/retention.toml: tt, ss and ff at 0, 27 and 70 C, passives typical. Standby current and sleep offset come from the model. The model bench ran at each corner at 1.32 V, and its fitted parameter file was fed to the model's Icarus bench every 20 mV from 1.32 V down. The model's block runs reach down to 0.6 V, so its figures below that supply are extrapolated.
+
+The data-loss supply comes from the snm bench on transistors: 32 probe cells in each of 30 mismatch samples with the seeds of the CI rows, the probes held at the model's sleep offset at that supply. A bisection on VDD from 0.10 to 0.74 V stops when the bracket is 10 mV wide. A supply is lost where the worst cell of any sample has no square left in its butterfly (measure/retention.py), and the lowest supply found held is given with it.
+
+| Corner | Highest supply lost | Lowest supply held | Worst hold SNM there | Offset there | Standby at 1.32 V, model | Standby at 1.32 V, transistors | Offset at 1.32 V, model | Offset at 1.32 V, transistors | Standby at the lowest held supply, model |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0 | 0.240 V | 0.250 V | 2.78 mV (sample 24, probe 19) | 129.8 mV | 5.71 nA | 5.50 nA | 279.1 mV | 278.7 mV | 0.211 nA |
+| tt_27 | 0.260 V | 0.270 V | 2.61 mV (sample 24, probe 19) | 147.3 mV | 8.12 nA | 7.91 nA | 257.8 mV | 258.2 mV | 1.12 nA |
+| tt_70 | 0.290 V | 0.300 V | 3.65 mV (sample 24, probe 19) | 168.2 mV | 22.7 nA | 22.6 nA | 236.8 mV | 237.9 mV | 10.4 nA |
+| ss_0 | 0.200 V | 0.210 V | 2.68 mV (sample 24, probe 19) | 99.3 mV | 1.59 nA | stopped | 325.1 mV | stopped | 0.0111 nA |
+| ss_27 | 0.230 V | 0.240 V | 0.74 mV (sample 24, probe 19) | 130.5 mV | 2.05 nA | stopped | 301.0 mV | stopped | 0.0686 nA |
+| ss_70 | 0.270 V | 0.280 V | 0.03 mV (sample 24, probe 19) | 164.1 mV | 4.46 nA | 4.40 nA | 262.4 mV | 262.6 mV | 1.23 nA |
+| ff_0 | 0.260 V | 0.270 V | 4.45 mV (sample 24, probe 19) | 156.9 mV | 20.0 nA | 19.4 nA | 245.3 mV | 246.2 mV | 2.42 nA |
+| ff_27 | 0.270 V | 0.280 V | 0.83 mV (sample 24, probe 19) | 169.5 mV | 34.1 nA | 33.4 nA | 234.8 mV | 236.0 mV | 9.89 nA |
+| ff_70 | 0.300 V | 0.310 V | 1.73 mV (sample 24, probe 19) | 188.9 mV | 116 nA | 116 nA | 234.9 mV | 236.1 mV | 66.0 nA |
+
+Standby current of the model against the supply, with its sleep offset in parentheses. The columns below 0.60 V are the model's extrapolation, and a supply below the lowest held one is marked lost.
+
+| Corner | 1.32 V | 1.08 V | 0.84 V | 0.60 V | 0.48 V | 0.40 V | 0.32 V |
+|---|---|---|---|---|---|---|---|
+| tt_0 | 5.71 nA (279 mV) | 2.32 nA (245 mV) | 0.972 nA (207 mV) | 0.475 nA (169 mV) | 0.352 nA (152 mV) | 0.292 nA (143 mV) | 0.245 nA (136 mV) |
+| tt_27 | 8.12 nA (258 mV) | 4.00 nA (226 mV) | 2.29 nA (196 mV) | 1.61 nA (171 mV) | 1.40 nA (161 mV) | 1.28 nA (156 mV) | 1.18 nA (151 mV) |
+| tt_70 | 22.7 nA (237 mV) | 16.8 nA (217 mV) | 13.8 nA (200 mV) | 12.0 nA (185 mV) | 11.3 nA (178 mV) | 10.9 nA (174 mV) | 10.5 nA (170 mV) |
+| ss_0 | 1.59 nA (325 mV) | 0.605 nA (294 mV) | 0.200 nA (250 mV) | 0.0624 nA (195 mV) | 0.0355 nA (164 mV) | 0.0247 nA (143 mV) | 0.0174 nA (122 mV) |
+| ss_27 | 2.05 nA (301 mV) | 0.814 nA (266 mV) | 0.334 nA (224 mV) | 0.162 nA (179 mV) | 0.119 nA (159 mV) | 0.0984 nA (148 mV) | 0.0819 nA (139 mV) |
+| ss_70 | 4.46 nA (262 mV) | 2.72 nA (233 mV) | 1.95 nA (205 mV) | 1.56 nA (184 mV) | 1.42 nA (176 mV) | 1.34 nA (171 mV) | 1.26 nA (167 mV) |
+| ff_0 | 20.0 nA (245 mV) | 9.71 nA (217 mV) | 5.42 nA (192 mV) | 3.67 nA (174 mV) | 3.13 nA (167 mV) | 2.83 nA (163 mV) | 2.57 nA (159 mV) |
+| ff_27 | 34.1 nA (235 mV) | 21.1 nA (213 mV) | 15.2 nA (196 mV) | 12.3 nA (183 mV) | 11.3 nA (178 mV) | 10.7 nA (175 mV) | 10.2 nA (171 mV) |
+| ff_70 | 116 nA (235 mV) | 95.5 nA (223 mV) | 83.0 nA (212 mV) | 74.4 nA (201 mV) | 70.8 nA (196 mV) | 68.5 nA (193 mV) | 66.3 nA (190 mV) |
+
+The model against the transistors below 1.32 V, from `signoff sim signoff/sweeps/retention.toml model --corner NAME --at vdd=A,B`. That run fits its own model, with a block run at its own supply, and the sweep's model is the one fitted at 1.32 V, so below 0.60 V the table checks its extrapolation. Below 0.36 V, the lowest check, the model's figures are unchecked.
+
+| Corner | VDD | Standby, sweep's model | Standby, the run's own model | Standby, transistors | Sweep's model against transistors | Offset, sweep's model | Offset, own model | Offset, transistors | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 0.84 V | 2.29 nA | 2.29 nA | 2.28 nA | +0.5 % | 195.7 mV | 195.7 mV | 196.5 mV | 151 s |
+| tt_27 | 0.48 V | 1.40 nA | 1.43 nA | 1.44 nA | -2.5 % | 161.1 mV | 160.5 mV | 162.0 mV | 153 s |
+| tt_27 | 0.36 V | 1.23 nA | 1.31 nA | 1.32 nA | -6.5 % | 153.1 mV | 150.7 mV | 153.2 mV | 151 s |
+| ff_70 | 0.84 V | 83.0 nA | 83.0 nA | 82.9 nA | +0.0 % | 212.0 mV | 212.0 mV | 212.7 mV | 149 s |
+| ff_70 | 0.48 V | 70.8 nA | 70.5 nA | 70.0 nA | +1.0 % | 196.4 mV | 195.4 mV | 194.2 mV | 143 s |
+| ff_70 | 0.36 V | 67.5 nA | 66.7 nA | 66.2 nA | +2.0 % | 191.5 mV | 188.5 mV | 186.6 mV | 139 s |
+
+Supplies tried by the bisection, with the worst hold SNM of the 30 samples:
+
+| Corner | Supplies tried |
+|---|---|
+| tt_0 | 0.740 V 216.33 mV, 0.100 V 0.00 mV, 0.420 V 79.84 mV, 0.260 V 7.29 mV, 0.180 V 0.00 mV, 0.220 V 0.00 mV, 0.240 V 0.00 mV, 0.250 V 2.78 mV |
+| tt_27 | 0.740 V 214.18 mV, 0.100 V 0.00 mV, 0.420 V 71.70 mV, 0.260 V 0.00 mV, 0.340 V 34.45 mV, 0.300 V 16.06 mV, 0.280 V 7.02 mV, 0.270 V 2.61 mV |
+| tt_70 | 0.740 V 200.77 mV, 0.100 V 0.00 mV, 0.420 V 58.25 mV, 0.260 V 0.00 mV, 0.340 V 21.57 mV, 0.300 V 3.65 mV, 0.280 V 0.00 mV, 0.290 V 0.00 mV |
+| ss_0 | 0.740 V 200.23 mV, 0.100 V 0.00 mV, 0.420 V 82.65 mV, 0.260 V 23.16 mV, 0.180 V 0.00 mV, 0.220 V 6.75 mV, 0.200 V 0.00 mV, 0.210 V 2.68 mV |
+| ss_27 | 0.740 V 208.14 mV, 0.100 V 0.00 mV, 0.420 V 78.59 mV, 0.260 V 9.31 mV, 0.180 V 0.00 mV, 0.220 V 0.00 mV, 0.240 V 0.74 mV, 0.230 V 0.00 mV |
+| ss_70 | 0.740 V 206.88 mV, 0.100 V 0.00 mV, 0.420 V 63.26 mV, 0.260 V 0.00 mV, 0.340 V 26.77 mV, 0.300 V 8.67 mV, 0.280 V 0.03 mV, 0.270 V 0.00 mV |
+| ff_0 | 0.740 V 213.47 mV, 0.100 V 0.00 mV, 0.420 V 74.31 mV, 0.260 V 0.00 mV, 0.340 V 37.11 mV, 0.300 V 18.30 mV, 0.280 V 9.10 mV, 0.270 V 4.45 mV |
+| ff_27 | 0.740 V 203.63 mV, 0.100 V 0.00 mV, 0.420 V 65.65 mV, 0.260 V 0.00 mV, 0.340 V 28.41 mV, 0.300 V 9.87 mV, 0.280 V 0.83 mV, 0.270 V 0.00 mV |
+| ff_70 | 0.740 V 184.48 mV, 0.100 V 0.00 mV, 0.420 V 51.57 mV, 0.260 V 0.00 mV, 0.340 V 15.00 mV, 0.300 V 0.00 mV, 0.320 V 6.09 mV, 0.310 V 1.73 mV |
+
+These runs failed or stopped:
+
+- model bench at ss_0, 1.32 V: model: ngspice stopped with exit code 1 on build/sweep/model/spec/model/ss_0/standby.sp (see build/sweep/model/spec/model/ss_0/standby.log); the fitted model is swept
+- model bench at ss_27, 1.32 V: model: ngspice stopped with exit code 1 on build/sweep/model/spec/model/ss_27/standby.sp (see build/sweep/model/spec/model/ss_27/standby.log); the fitted model is swept
+
+| Stage | Runs | CPU minutes |
+|---|---|---|
+| model bench at 1.32 V | 9 | 25.5 |
+| model in Icarus | 558 | 0.3 |
+| model bench below 1.32 V | 6 | 28.6 |
+| snm samples of the bisection | 2160 | 59.1 |
+| all | | 113.5 |
+
+The CSV files of build/sweep (standby.csv, butterfly.csv, data_loss.csv, bisection.csv) hold the figures for plotting.
