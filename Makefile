@@ -11,7 +11,7 @@ CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ff_hot_wcs,ss_cold_bcs
 include rtl/seq.mk
 include layout/layout.mk
 
-.PHONY: all build stimulus typ corners crossed model seq flow datasheet test check clean
+.PHONY: all build stimulus typ corners crossed model seq flow datasheet sweep-vdd test check clean
 
 all: build
 
@@ -56,6 +56,11 @@ datasheet: build
 	$(PYTHON) scripts/datasheet_record.py build/datasheet/spec build/datasheet_clock/spec doc/records.md
 	$(PYTHON) scripts/plots.py access build/datasheet/spec/access/ss_cold build/stim/access.ops doc/access.png
 	$(PYTHON) scripts/plots.py butterfly doc/butterfly.png build/datasheet_snm/spec/snm/*
+
+# retention over supply and temperature: the model's standby and offset, the transistors' data-loss supply
+sweep-vdd: build
+	rm -rf build/sweep
+	$(PYTHON) scripts/sweep_vdd.py --out build/sweep doc/records.md
 
 # each block's shortest bench at the crossed corners
 crossed: build

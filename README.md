@@ -71,7 +71,7 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | routed sequencer, worst setup and hold slack at the slow and fast Liberty with a 5 % derate | at least 0 ns | 13.248 ns setup, 0.106 ns hold | slow for setup, fast for hold | met, routed kit cells |
 | routed sequencer, detailed route and antenna violations | at most 0 | 0 | | met, routed kit cells |
 
-Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. Both planted circuit faults were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, and the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md.
+Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. Both planted circuit faults were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, and the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd` found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 6.5 % of the transistors at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and the transistor standby stopped after the supply ramp at ss_0 and ss_27 at 1.32 V (note Transistor standby stops after the supply ramp at ss and 1.32 V).
 
 ### CPU time
 
@@ -124,6 +124,7 @@ The model bench (`python3 -m model.bench`, a command bench of signoff/budlow.tom
 | `make seq` | the sequencer's bench in the model, its reset test and the flow, as CI runs them (about 1.5 CPU minutes) |
 | `make datasheet` | the standby, access, power and wake-up benches at all five corners, a clock running in sleep at ff_hot and fs_hot, and the snm bench at ff_hot for the butterfly plot, recorded in doc/records.md with the plots of doc/datasheet.md (about 170 CPU minutes) |
 | `make flow` | the sequencer's RTL through the stock OpenROAD flow on sg13g2_stdcell up to routing and the final report, in build/flow, then OpenSTA at the slow and fast Liberty with a 5 % derate, and the slacks and route violations that the flow bench prints (about 1.5 CPU minutes) |
+| `make sweep-vdd` | the retention sweep of signoff/sweeps/retention.toml: the model bench at tt, ss and ff at 0, 27 and 70 C and 1.32 V, the fitted model in Icarus every 20 mV from 1.32 V down, the model bench with its transistor standby at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and a bisection on VDD with the snm bench's 30 samples for the data-loss supply, recorded in doc/records.md with CSV files for plotting in build/sweep |
 | `make crossed` | each block's shortest bench at the crossed corners of signoff/sweeps/crossed.toml, recorded in doc/records.md |
 | `make layout drc lvs pex` | draws the core with layout/core.py into build/layout/core.gds, with the resistance of its source line and ground return in build/layout/core_return.sp, then runs the kit's DRC, LVS and the capacitance extraction through signoff/core.toml |
 | `make -f layout/layout.mk ties` | the worst distance on the GDS from a diffusion to its substrate or well tie, which the kit deck's LU.b test can't give |
@@ -144,8 +145,8 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated 
 | rtl/ | the sleep sequencer budlow_seq, its co-simulation wrapper, its build (rtl/seq.mk), and its benches in the model and for the reset test (rtl/bench) |
 | flow/ | the sequencer's configuration, constraints and track and route settings for the stock OpenROAD flow, the script that runs it, and the OpenSTA script of its corner timing |
 | benches/ | ngspice decks of the rows and of single design questions, the harness that every macro bench shares, the settled-source-line guard of the wake-up bench, and the model's block decks (benches/model) |
-| scripts/ | the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, the CPU minutes of a signoff run, and the reader of the flow's timing and route reports |
-| measure/ | hold and read SNM, access time, standby current, active power and the function read-back, in Python |
+| scripts/ | the retention sweep, the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, the CPU minutes of a signoff run, and the reader of the flow's timing and route reports |
+| measure/ | hold and read SNM, access time, standby current, active power, the function read-back and the data-loss supply, in Python |
 | model/ | the real-number model of the macro and its bench in SystemVerilog, and the model bench in Python: block runs, fit, the transistor standby and the record |
 | tests/ | tests of the measurements, generators, layout measures, the model and its fit, and the sequencer; tests/cases holds their inputs and tests/faults the planted faults, one in the layout and two in circuits |
 | signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the configurations run outside CI (signoff/sweeps) |
