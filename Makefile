@@ -61,6 +61,7 @@ datasheet: build
 sweep-vdd: build
 	rm -rf build/sweep
 	$(PYTHON) scripts/sweep_vdd.py --out build/sweep doc/records.md
+	$(PYTHON) scripts/plots.py temperature build/sweep/standby.csv doc/standby_temperature.png
 
 # each block's shortest bench at the crossed corners
 crossed: build

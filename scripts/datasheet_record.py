@@ -63,8 +63,10 @@ def section(runs, clock_runs, run):
     lines = [HEADING, "",
              f"Written by `make datasheet` (scripts/datasheet_record.py) from {run}, with the extracted core and",
              "the other blocks as schematics. CI runs these benches at one corner each. A figure that a run did",
-             "not print is written as stopped; the standby bench waits 1 ms in sleep, which settles the source",
-             "line at the hot corners only, and its measure stops where a window has not settled.", ""]
+             "not print is written as stopped. The standby bench waits 1 ms in sleep, which settles the source",
+             "line at the hot corners only, and its measure stops where a window has not settled. Its offset is",
+             "the mean from 1.0 to 1.1 ms, which at ss_cold is still rising (the settled offset there is",
+             "293.7 mV, from the offset bench).", ""]
     for bench in ("standby", "access", "power", "wakeup"):
         lines += [f"### {bench}", ""] + table(runs, bench, CORNERS) + [""]
     lines += ["### sleep_clock", "",
@@ -81,9 +83,11 @@ def main(argv=None):
     parser.add_argument("runs", help="spec folder of the four benches' runs")
     parser.add_argument("clock_runs", help="spec folder of the sleep_clock runs")
     parser.add_argument("document")
+    parser.add_argument("--commit", help="the commit that the runs were made at (default: HEAD)")
     arguments = parser.parse_args(argv)
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                                    text=True).stdout.strip()
         new = section(arguments.runs, arguments.clock_runs, f"the run of commit {commit or 'unknown'}")
         document = Path(arguments.document)
         document.write_text(replace_section(document.read_text(), new, HEADING))

@@ -76,23 +76,26 @@ def butterfly(folders, target):
     save(figure, target)
 
 
-def temperature(table, target):
-    """Standby current and sleep offset against temperature, one line a process, from a CSV of the sweep."""
+def temperature(table, target, supply=1.32):
+    """Standby current and sleep offset against temperature at one supply, a line a process, from the sweep's CSV."""
     with open(table) as handle:
-        rows = list(csv.DictReader(handle))
-    needed = {"process", "temp_c", "standby_na", "offset_mv"}
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    needed = {"process", "temperature_c", "vdd_v", "standby_na", "offset_mv"}
     if not rows or not needed <= set(rows[0]):
         raise PlotError(f"{table} lacks the columns {', '.join(sorted(needed))}")
+    rows = [row for row in rows if abs(float(row["vdd_v"]) - supply) < 1e-6]
+    if not rows:
+        raise PlotError(f"{table} has no row at {supply} V")
     figure, (current, offset) = plt.subplots(1, 2, figsize=(7.5, 3.4))
     for process in sorted({row["process"] for row in rows}):
-        points = sorted((float(row["temp_c"]), float(row["standby_na"]), float(row["offset_mv"]))
+        points = sorted((float(row["temperature_c"]), float(row["standby_na"]), float(row["offset_mv"]))
                         for row in rows if row["process"] == process)
         current.semilogy([p[0] for p in points], [p[1] for p in points], marker="o", label=process)
         offset.plot([p[0] for p in points], [p[2] for p in points], marker="o", label=process)
     current.set_xlabel("temperature (C)")
-    current.set_ylabel("standby current (nA)")
+    current.set_ylabel(f"standby current at {supply} V (nA)")
     offset.set_xlabel("temperature (C)")
-    offset.set_ylabel("sleep offset (mV)")
+    offset.set_ylabel(f"sleep offset at {supply} V (mV)")
     for axis in (current, offset):
         axis.grid(alpha=0.3, which="both")
         axis.legend(fontsize=8)

@@ -245,3 +245,64 @@ These runs failed or stopped:
 | all | | 113.5 |
 
 The CSV files of build/sweep (standby.csv, butterfly.csv, data_loss.csv, bisection.csv) hold the figures for plotting.
+
+## Benches of one CI corner, at every corner
+
+Written by `make datasheet` (scripts/datasheet_record.py) from the run of commit 0d9f491, with the extracted core and
+the other blocks as schematics. CI runs these benches at one corner each. A figure that a run did
+not print is written as stopped. The standby bench waits 1 ms in sleep, which settles the source
+line at the hot corners only, and its measure stops where a window has not settled. Its offset is
+the mean from 1.0 to 1.1 ms, which at ss_cold is still rising (the settled offset there is
+293.7 mV, from the offset bench).
+
+### standby
+
+| Corner | standby (nA) | offset (mV) | array reduction | macro reduction | control in sleep (nA) | cells lost |
+|---|---|---|---|---|---|---|
+| tt | 5.51 | 242.7 | 5.18 | 3.72 | 0.58 | 0 |
+| ss_cold | stopped, no figure | 233.0 | stopped, no figure | stopped, no figure | stopped, no figure | 0 |
+| ff_hot | 115.71 | 236.1 | 11.53 | 6.48 | 14.04 | 0 |
+| sf_cold | 3.02 | 291.3 | 4.12 | 3.00 | 0.26 | 0 |
+| fs_hot | 31.45 | 224.6 | 10.60 | 6.57 | 2.99 | 0 |
+
+### access
+
+| Corner | access (ns) |
+|---|---|
+| tt | 2.813 |
+| ss_cold | 4.336 |
+| ff_hot | 2.114 |
+| sf_cold | 3.409 |
+| fs_hot | 2.510 |
+
+### power
+
+| Corner | power at 20 MHz (uW) | read errors |
+|---|---|---|
+| tt | 46.2 | 0 |
+| ss_cold | 35.5 | 0 |
+| ff_hot | 60.3 | 0 |
+| sf_cold | 36.6 | 0 |
+| fs_hot | 57.5 | 0 |
+
+### wakeup
+
+| Corner | wake-up (ns) |
+|---|---|
+| tt | 2.200 |
+| ss_cold | 3.401 |
+| ff_hot | 1.642 |
+| sf_cold | 2.727 |
+| fs_hot | 1.903 |
+
+### sleep_clock
+
+Asleep from power-up, CLK stopped for 40 us, then 10 cycles at 32 kHz and 40 cycles at 20 MHz, each
+settled current taken over its own window. The CLK driver's figure is the mean of the current that
+flows from the driver into the CLK pin, counted only while it flows that way: the charge of the
+rising edges and the pin's leakage while CLK is high, which the driver's own supply provides.
+
+| Corner | CLK stopped (nA) | CLK at 32 kHz (nA) | CLK at 20 MHz (nA) | CLK driver at 32 kHz (nA) | CLK driver at 20 MHz (nA) |
+|---|---|---|---|---|---|
+| ff_hot | 115.71 | 115.76 | 115.64 | 1.366 | 469.4 |
+| fs_hot | 31.45 | 31.48 | 31.21 | 1.039 | 454.1 |
