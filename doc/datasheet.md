@@ -30,7 +30,7 @@ Inputs change while CLK is low and are sampled on its rising edge. With READY hi
 
 SLEEP is sampled on a rising edge of CLK. On the next falling edge the sequencer acknowledges, the sleep latch sets, READY falls, the footer turns off, the sequencer's supply switch opens and its reset is asserted. An access in the cycle that samples SLEEP completes, and from the next rising edge every access is ignored. CLK may stop after the falling edge. The source line then rises to its offset with the array's own leakage, which takes microseconds at the hot corners and milliseconds at the cold ones.
 
-A falling SLEEP clears the latch at once, with or without CLK. The footer pulls the source line back to ground within the wake-up time, the sequencer's supply switch closes, and its reset is released after a delay that covers the supply's ramp. READY rises on the falling edge after the sequencer has counted max(WAKE, 1) rising edges of CLK. WAKE must cover the wake-up time: at 20 MHz one cycle does, by the margin in the table. A SLEEP pulse that no rising edge samples leaves the macro awake. A low RST_N in sleep clears the latch and wakes the macro as a falling SLEEP does, and READY follows the count after RST_N rises.
+A falling SLEEP clears the latch at once, with or without CLK. The footer pulls the source line back to ground within the wake-up time, the sequencer's supply switch closes, and its reset is released after a delay that covers the supply's ramp. READY rises on the falling edge after the sequencer has counted max(WAKE, 1) rising edges of CLK. WAKE must cover the wake-up time. At 20 MHz one cycle covers it, with the READY margin of the timing table. A SLEEP pulse that no rising edge samples leaves the macro awake. A low RST_N in sleep clears the latch and wakes the macro as a falling SLEEP does. Once RST_N rises with SLEEP low, READY follows the count, and with SLEEP still high the macro enters sleep again on the next rising edge of CLK.
 
 ## Timing
 
