@@ -40,7 +40,7 @@ of an access and of sleep, and its figures over the corners with their runs.
 
 ## Results
 
-The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 3a0a871 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit b6ef42b (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
@@ -71,30 +71,33 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | routed sequencer, worst setup and hold slack at the slow and fast Liberty with a 5 % derate | at least 0 ns | 13.248 ns setup, 0.106 ns hold | slow for setup, fast for hold | met, routed kit cells |
 | routed sequencer, detailed route and antenna violations | at most 0 | 0 | | met, routed kit cells |
 
-Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. Both planted circuit faults were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, and the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd` found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 6.5 % of the transistors at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and the transistor standby stopped after the supply ramp at ss_0 and ss_27 at 1.32 V (note Transistor standby stops after the supply ramp at ss and 1.32 V).
+Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. The three planted faults of signoff/budlow.toml were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot, and the wake counter compared one count early gave 29 failures in the sequencer's bench. The layout fault of signoff/core.toml failed LVS as before. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd` found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 6.5 % of the transistors at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and the transistor standby stopped after the supply ramp at ss_0 and ss_27 at 1.32 V (note Transistor standby stops after the supply ramp at ss and 1.32 V).
 
 ### CPU time
 
-The CI run took 1573 s on eight cores. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the two planted circuit faults included. A machine with two cores would need about half the sum in wall time. The clean-clone run of the previous commit, eb27fe8, with the same netlists, took 1727 s and 197.5 minutes in all, so the sum moves by several percent from run to run.
+The CI run took 1465 s on eight cores, and both configurations ended with SIGNOFF PASS. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the three planted faults of signoff/budlow.toml included. A machine with two cores would need about half the sum in wall time. The clean-clone run of commit 3a0a871, with the same netlists and without the sequencer's bench and flow, took 1573 s and 182.2 minutes in all, so the sum moves by several percent from run to run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 5 | 86.6 |
-| seqwake | 5 | 16.7 |
-| model | 5 | 13.1 |
-| snm | 300 | 10.7 |
-| saoffset | 150 | 10.5 |
-| power | 1 | 10.3 |
-| access | 1 | 6.8 |
-| standby | 1 | 6.7 |
-| split | 2 | 5.3 |
+| macro | 5 | 79.1 |
+| seqwake | 5 | 15.2 |
+| model | 5 | 13.3 |
+| snm | 300 | 10.3 |
+| saoffset | 150 | 9.9 |
+| power | 1 | 9.1 |
+| access | 1 | 5.9 |
+| standby | 1 | 5.5 |
+| split | 2 | 5.1 |
 | bounce | 5 | 4.3 |
-| bounce, fault decoder_select_stack | 5 | 3.8 |
 | wakeup | 1 | 3.7 |
-| model, fault sequencer_switch_gate_supply | 1 | 2.3 |
-| offset | 5 | 1.0 |
+| bounce, fault decoder_select_stack | 5 | 3.4 |
+| model, fault sequencer_switch_gate_supply | 1 | 2.1 |
+| offset | 5 | 1.4 |
+| flow | 1 | 1.4 |
 | core_leakage | 1 | 0.2 |
-| all | 488 | 182.2 |
+| seq | 1 | 0.0 |
+| seq, fault wake_count_early | 1 | 0.0 |
+| all | 491 | 169.8 |
 
 ## Model
 
