@@ -50,18 +50,31 @@ def figures(text, names):
     return found
 
 
-def run_model(folder, parameters, vdd):
-    image = folder / "model.vvp"
+def compile_model(image):
+    """The model's Icarus bench, compiled into image."""
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / name) for name in SOURCES],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+
+
+def model_point(image, parameters, vdd, folder, log=None):
+    """The model bench's figures at one supply from one parameter file, its output kept in log where given."""
     result = subprocess.run(["vvp", "-n", str(image), f"+params={parameters}", f"+vdd={vdd}"],
                             capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"the model's bench failed, see {folder / 'model.log'}")
+    output = result.stdout + result.stderr
+    if log:
+        log.write_text(output)
+    if result.returncode != 0 or "FATAL" in output:
+        fatal = [line.strip() for line in output.splitlines() if line.startswith("FATAL")]
+        raise BenchError(fatal[-1] if fatal else f"the model's bench exited with {result.returncode}")
     return figures(result.stdout, MODEL_FIGURES)
+
+
+def run_model(folder, parameters, vdd):
+    image = folder / "model.vvp"
+    compile_model(image)
+    return model_point(image, parameters, vdd, folder, folder / "model.log")
 
 
 def cpu_seconds():

@@ -310,15 +310,6 @@ def solve_offset(scalars, supply, iterations=60):
     return 0.5 * (low + high)
 
 
-def offset_from_rows(rows, supply):
-    """Source-line level where the held source carries no current, by linear interpolation of the block run."""
-    points = sorted((row["source"], row["held_source"]) for row in rows if abs(row["supply"] - supply) < 1e-6)
-    for (low, low_current), (high, high_current) in zip(points, points[1:]):
-        if low_current > 0 >= high_current:
-            return low + (high - low) * low_current / (low_current - high_current)
-    raise FitError(f"the held source current never crosses zero at {supply} V")
-
-
 def error_pct(model, reference):
     """Relative error of the model against the transistors, in percent of the transistors' figure."""
     if not (math.isfinite(model) and math.isfinite(reference)) or reference <= 0 or model <= 0:

@@ -329,22 +329,3 @@ def run(folder, header, netlist, vdd):
                 cells_held=held, vdd_seq_mv=sequencer_supply * 1e3, solved_offset_mv=solved * 1e3,
                 seconds=child_seconds() - start)
 
-
-def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"error: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-    try:
-        figures = run(*(os.environ[name] for name in names))
-    except (ReferenceRunError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"ref_{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

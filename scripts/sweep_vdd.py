@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import retention, snm  # noqa: E402
 from model import bench  # noqa: E402
+from model.record import replace_section  # noqa: E402
 
 CONFIG = "signoff/sweeps/retention.toml"
 PROCESSES = ("tt", "ss", "ff")
@@ -34,7 +35,6 @@ TOLERANCE = 0.01
 TABLE_SUPPLIES = (1.32, 1.08, 0.84, 0.6, 0.48, 0.4, 0.32)
 
 HEADING = "## Retention sweep"
-MODEL_FIGURES = ["standby_na", "offset_mv", "failures"]
 
 
 class SweepError(Exception):
@@ -75,23 +75,17 @@ class Model:
         self.folder = folder
         self.image = folder / "model.vvp"
         folder.mkdir(parents=True, exist_ok=True)
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(self.image)]
-                                  + [str(ROOT / name) for name in bench.SOURCES], capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise SweepError(f"iverilog failed: {compiled.stderr.strip()}")
+        try:
+            bench.compile_model(self.image)
+        except bench.BenchError as error:
+            raise SweepError(str(error)) from None
         self.points = {}
 
     def point(self, parameters, vdd):
         key = (str(parameters), round(vdd, 6))
         if key not in self.points:
-            result = subprocess.run(["vvp", "-n", str(self.image), f"+params={parameters}", f"+vdd={vdd:.6f}"],
-                                    capture_output=True, text=True, cwd=self.folder)
-            output = result.stdout + result.stderr
-            if result.returncode != 0 or "FATAL" in output:
-                fatal = [line.strip() for line in output.splitlines() if "budlow" in line and ":" in line]
-                raise SweepError(fatal[-1] if fatal else f"vvp exited with {result.returncode}")
             try:
-                found = bench.figures(result.stdout, MODEL_FIGURES)
+                found = bench.model_point(self.image, parameters, f"{vdd:.6f}", self.folder)
             except bench.BenchError as error:
                 raise SweepError(str(error)) from None
             if found["failures"] != 0:
@@ -460,15 +454,6 @@ def section(state):
     return "\n".join(lines)
 
 
-def replace_section(text, new):
-    if HEADING not in text:
-        return text.rstrip("\n") + "\n\n" + new
-    start = text.index(HEADING)
-    following = text.find("\n## ", start + len(HEADING))
-    end = len(text) if following < 0 else following + 1
-    return text[:start] + new + ("\n" + text[end:] if following >= 0 else "")
-
-
 def commit_name():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
     name = commit.stdout.strip() or "unknown"
@@ -480,7 +465,7 @@ def commit_name():
 
 def record(state, out, document):
     write_tables(state, out)
-    document.write_text(replace_section(document.read_text(), section(state)))
+    document.write_text(replace_section(document.read_text(), section(state), HEADING))
 
 
 def main(argv=None):

@@ -70,7 +70,6 @@ def test_fit_recovers_known_parameters_and_offset():
         known = fit.solve_offset(KNOWN, supply)
         assert 0.15 < known < 0.35
         assert fit.solve_offset(scalars, supply) == pytest.approx(known, abs=1e-3)
-        assert fit.offset_from_rows(rows, supply) == pytest.approx(known, abs=5e-3)
     # the junctions are read at the top level, where a trace of access current remains
     assert max(fitted["errors_pct"].values()) < 5.0
 
@@ -116,14 +115,6 @@ def test_worst_corner_in_both_orders():
     assert fit.worst({"ss_cold": 12.5, "tt": 4.0}) == ("ss_cold", 12.5)
     with pytest.raises(fit.FitError):
         fit.worst({})
-
-
-def test_offset_from_rows_interpolates_the_crossing():
-    rows = [{"supply": 1.32, "source": 0.2, "held_source": 3e-9},
-            {"supply": 1.32, "source": 0.25, "held_source": -1e-9}]
-    assert fit.offset_from_rows(rows, 1.32) == pytest.approx(0.2375)
-    with pytest.raises(fit.FitError):
-        fit.offset_from_rows(rows[:1], 1.32)
 
 
 def test_table_reads_and_fails_on_garbled_output(tmp_path):

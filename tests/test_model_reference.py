@@ -130,11 +130,3 @@ def test_missing_header_fails_before_simulating(tmp_path):
     with pytest.raises(ReferenceRunError, match="no such file"):
         reference.run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
     assert not list(tmp_path.iterdir())
-
-
-def test_command_without_environment_fails():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "model.reference"], env=environment,
-                            capture_output=True, text=True, cwd=Path(__file__).parent.parent)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
