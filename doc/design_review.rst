@@ -8,7 +8,7 @@ benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). The drawn core was read the same way, with its layout
 script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
 design as it was, and the design carries its fix. The last column gives the
-state from one run, the clean-clone CI run of commit b6ef42b
+state from one run, the clean-clone CI run of commit 2dc945f
 (build/signoff/budlow/spec/table.md), unless the row names another run.
 
 .. list-table::
@@ -114,12 +114,12 @@ state from one run, the clean-clone CI run of commit b6ef42b
        minutes. The snm deck no longer holds the core, and the power program
        is shorter.
      - CI prints its run time and the CPU minutes of each bench's runs.
-     - not met (pending): an snm sample takes 2.1 s and a saoffset sample 4.0 s,
-       within 5 s, but one function run takes 16.3 minutes against 10,
-       and power, access, standby and wake-up take 9.1, 5.9, 5.5 and 3.7
-       minutes against 3. CI took 1465 s, within the 30-minute aim, and
-       170 CPU minutes with the model bench (13.3), the sequencer's bench
-       and flow (1.4) and the three planted faults (5.5)
+     - not met (pending): an snm sample takes 2.1 s and a saoffset sample 4.4 s,
+       within 5 s, but one function run takes 16.6 minutes against 10,
+       and power, access, standby and wake-up take 9.3, 6.0, 6.0 and 3.1
+       minutes against 3. CI took 1507 s, within the 30-minute aim, and
+       174 CPU minutes with the model bench (14.4), the sequencer's bench
+       and flow (1.5) and the three planted faults (5.6)
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -251,7 +251,7 @@ state from one run, the clean-clone CI run of commit b6ef42b
        Newton iterations; trtol 7 and chgtol 1e-13 stopped runs at some
        corners, so they are not used.
      - CI prints its run time.
-     - passes: each function run took at most 16.3 minutes, within 20, and CI 1465 s
+     - passes: each function run took at most 16.6 minutes, within 20, and CI 1507 s
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.

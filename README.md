@@ -40,7 +40,7 @@ of an access and of sleep, and its figures over the corners with their runs.
 
 ## Results
 
-The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit b6ef42b (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 2dc945f (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
@@ -75,29 +75,29 @@ Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at
 
 ### CPU time
 
-The CI run took 1465 s on eight cores, and both configurations ended with SIGNOFF PASS. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the three planted faults of signoff/budlow.toml included. A machine with two cores would need about half the sum in wall time. The clean-clone run of commit 3a0a871, with the same netlists and without the sequencer's bench and flow, took 1573 s and 182.2 minutes in all, so the sum moves by several percent from run to run.
+The CI run took 1507 s on eight cores, and both configurations ended with SIGNOFF PASS. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the three planted faults of signoff/budlow.toml included. A machine with two cores would need about half the sum in wall time. The clean-clone run of commit b6ef42b, with the same netlists and benches, took 1465 s and 169.8 minutes in all, so the sum moves by several percent from run to run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 5 | 79.1 |
-| seqwake | 5 | 15.2 |
-| model | 5 | 13.3 |
-| snm | 300 | 10.3 |
-| saoffset | 150 | 9.9 |
-| power | 1 | 9.1 |
-| access | 1 | 5.9 |
-| standby | 1 | 5.5 |
-| split | 2 | 5.1 |
-| bounce | 5 | 4.3 |
-| wakeup | 1 | 3.7 |
+| macro | 5 | 81.5 |
+| model | 5 | 14.4 |
+| seqwake | 5 | 14.1 |
+| saoffset | 150 | 11.0 |
+| snm | 300 | 10.6 |
+| power | 1 | 9.3 |
+| standby | 1 | 6.0 |
+| access | 1 | 6.0 |
+| split | 2 | 4.7 |
+| bounce | 5 | 4.7 |
 | bounce, fault decoder_select_stack | 5 | 3.4 |
-| model, fault sequencer_switch_gate_supply | 1 | 2.1 |
-| offset | 5 | 1.4 |
-| flow | 1 | 1.4 |
+| wakeup | 1 | 3.1 |
+| model, fault sequencer_switch_gate_supply | 1 | 2.2 |
+| flow | 1 | 1.5 |
+| offset | 5 | 1.3 |
 | core_leakage | 1 | 0.2 |
 | seq | 1 | 0.0 |
 | seq, fault wake_count_early | 1 | 0.0 |
-| all | 491 | 169.8 |
+| all | 491 | 174.1 |
 
 ## Model
 
