@@ -33,9 +33,11 @@ typ: build
 corners: build
 	$(SIGNOFF) run signoff/sweeps/corners.toml --only spec --items '*_mismatch'
 
-# the sequencer's bench in the model, its reset test and the OpenROAD flow, as CI runs them
+# the sequencer's bench in the model, its reset test and the OpenROAD flow, as CI runs them, recorded
+# in doc/records.md
 seq: build
 	$(SIGNOFF) sim signoff/budlow.toml seq flow --corner tt --out build/seq_run
+	$(PYTHON) scripts/seq_record.py build/seq_run/spec/seq/tt build/flow doc/records.md
 
 # the model bench at every corner, its figures written beside the transistors' into doc/records.md
 model: build

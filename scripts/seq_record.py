@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Writes the sequencer's bench, reset test and flow figures of `make seq` into doc/records.md."""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import flow_report  # noqa: E402
+import seq_bench  # noqa: E402
+from model.record import replace_section  # noqa: E402
+
+HEADING = "## Sequencer bench and flow"
+
+
+class RecordError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+
+
+def benches(folder):
+    """Each Icarus bench's printed counts, from the seq bench's run folder."""
+    found = {}
+    for name, bench in seq_bench.BENCHES.items():
+        text = read(Path(folder) / f"{name}.log")
+        if "$finish called" not in text:
+            raise RecordError(f"{folder}/{name}.log: the bench did not finish")
+        found[name] = seq_bench.figures(text, bench["figures"])
+    return found
+
+
+def flow(work):
+    """Setup and hold of each corner's report, and the route's violations."""
+    work = Path(work)
+    corners = {corner: flow_report.parse_timing(read(work / "timing" / f"{corner}.rpt"), corner)
+               for corner in flow_report.CORNERS}
+    route = flow_report.parse_route(
+        read(work / "logs" / flow_report.STAGE / "5_2_route.log"),
+        read(work / "reports" / flow_report.STAGE / "5_route_drc.rpt"),
+        read(work / "reports" / flow_report.STAGE / "drt_antennas.log"),
+    )
+    return corners, route
+
+
+def section(found, corners, route, run):
+    model, reset = found["model_bench"], found["reset_bench"]
+    lines = [
+        HEADING,
+        "",
+        f"Written by `make seq` (scripts/seq_record.py) from {run}. The sequencer's RTL ran in Icarus inside",
+        "the macro's model, and alone in its reset test. The flow is the stock OpenROAD flow on sg13g2_stdcell,",
+        "timed by OpenSTA with each corner's Liberty and a 5 % derate.",
+        "",
+        "| Bench | Checks | Failures | Unknown outputs |",
+        "|---|---|---|---|",
+        f"| sequencer in the model | {model['checks']} | {model['failures']} | |",
+        f"| reset test | {reset['checks']} | {reset['failures']} | {reset['reset_unknowns']} "
+        f"of {reset['reset_samples']} samples |",
+        "",
+        "| Liberty corner | Setup slack (ns) | Setup violations | Hold slack (ns) | Hold violations | Endpoints |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, timing in corners.items():
+        lines.append(
+            f"| {corner} | {timing['setup']['worst_slack_ns']:.3f} | {timing['setup']['violating_endpoints']} "
+            f"| {timing['hold']['worst_slack_ns']:.3f} | {timing['hold']['violating_endpoints']} "
+            f"| {timing['checks']['endpoints']} |")
+    lines += ["", f"The routed sequencer has {route} detailed route and antenna violations.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("seq_run", help="the seq bench's run folder")
+    parser.add_argument("flow_work", help="the flow's work folder")
+    parser.add_argument("document")
+    arguments = parser.parse_args(argv)
+    try:
+        found = benches(arguments.seq_run)
+        corners, route = flow(arguments.flow_work)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        document = Path(arguments.document)
+        new = section(found, corners, route, f"the run of commit {commit or 'unknown'}")
+        document.write_text(replace_section(document.read_text(), new, HEADING))
+    except (RecordError, seq_bench.BenchError, flow_report.ReportError, OSError) as error:
+        print(f"seq_record: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

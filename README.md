@@ -124,7 +124,7 @@ The model bench (`python3 -m model.bench`, a command bench of signoff/budlow.tom
 | `make check` | builds everything from source, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make corners` | the rows that are too long for CI, from signoff/sweeps/corners.toml: the function sequence at tt with 5 samples, the standby bench at ff_hot with 30, the sense amplifier offset at fs_hot and ff_hot with 200 each, and a seeded random sequence of 67 accesses at ss_cold and sf_cold; about 50 minutes on eight cores and 370 minutes of CPU, recorded in doc/records.md |
 | `make model` | the model bench at all five corners: block runs, fit, the model in Icarus and the settled transistor standby, recorded in doc/records.md (about 90 s of CPU a corner) |
-| `make seq` | the sequencer's bench in the model, its reset test and the flow, as CI runs them (about 1.5 CPU minutes) |
+| `make seq` | the sequencer's bench in the model, its reset test and the flow, as CI runs them, recorded in doc/records.md (about 1.5 CPU minutes) |
 | `make datasheet` | the standby, access, power and wake-up benches at all five corners, a clock running in sleep at ff_hot and fs_hot, and the snm bench at ff_hot for the butterfly plot, recorded in doc/records.md with the plots of doc/datasheet.md (about 170 CPU minutes) |
 | `make flow` | the sequencer's RTL through the stock OpenROAD flow on sg13g2_stdcell up to routing and the final report, in build/flow, then OpenSTA at the slow and fast Liberty with a 5 % derate, and the slacks and route violations that the flow bench prints (about 1.5 CPU minutes) |
 | `make sweep-vdd` | the retention sweep of signoff/sweeps/retention.toml: the model bench at tt, ss and ff at 0, 27 and 70 C and 1.32 V, the fitted model in Icarus every 20 mV from 1.32 V down, the model bench with its transistor standby at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and a bisection on VDD with the snm bench's 30 samples for the data-loss supply, recorded in doc/records.md with CSV files for plotting in build/sweep |
@@ -151,6 +151,6 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog (for the co-simulated 
 | scripts/ | the retention sweep, the stimulus programs, the per-cell blocks of the array benches, the converter of the synthesised sequencer to a SPICE netlist, the finder of the source-line and supply devices in a netlist, the CPU minutes of a signoff run, and the reader of the flow's timing and route reports |
 | measure/ | hold and read SNM, access time, standby current, active power, the function read-back and the data-loss supply, in Python |
 | model/ | the real-number model of the macro and its bench in SystemVerilog, and the model bench in Python: block runs, fit, the transistor standby and the record |
-| tests/ | tests of the measurements, generators, layout measures, the model and its fit, and the sequencer; tests/cases holds their inputs and tests/faults the planted faults, one in the layout and two in circuits |
+| tests/ | tests of the measurements, generators, layout measures, the model and its fit, and the sequencer; tests/cases holds their inputs and tests/faults the planted faults, one in the layout, two in circuits and one in the logic |
 | signoff/ | the macro's configuration, the drawn core's configuration (core.toml), the copy of the locked limits, the pending list, and the configurations run outside CI (signoff/sweeps) |
 | doc/ | the design review table, the records of runs outside CI, the layout plot, and doc/notes, one note for every design failure met on the way |
