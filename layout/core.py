@@ -343,6 +343,19 @@ for y in (-0.45, MIDDLE * HEIGHT + 0.45, row_bottom(MIDDLE) - 0.45, ARRAY_HEIGHT
 rect(core, "metal2", VDD_X - 0.2, pmos_y + 0.35, VDD_X + 0.2, ARRAY_HEIGHT + 0.6)
 rect(core, "metal3", -1.3, -1.38, -0.9, ARRAY_HEIGHT + 1.38)
 
+# edge tracks outside BL0 and BL15, both on VSS so that the two edge columns match, the right one through
+# a Via2 onto the Metal2 ground rail clear of the supply strap. They sit closer than the 0.95 um bitline
+# pitch because an edge bitline misses the fringe to the next column's lower wiring, and the two spacings
+# were set on the extracted BL0 and BL15.
+EDGE_LEFT_X, EDGE_RIGHT_X = 0.475 - 0.835, ARRAY_WIDTH - 0.475 + 0.91
+EDGE_BOTTOM = -1.0
+for x in (EDGE_LEFT_X, EDGE_RIGHT_X):
+    rect(core, "metal3", x - 0.1, EDGE_BOTTOM, x + 0.1, ARRAY_HEIGHT + 1.2)
+rect(core, "metal3", -0.9, EDGE_BOTTOM, EDGE_LEFT_X, EDGE_BOTTOM + 0.4)
+edge_via_x = ARRAY_WIDTH + 0.05
+via2(core, edge_via_x, EDGE_BOTTOM + 0.2)
+rect(core, "metal3", edge_via_x, EDGE_BOTTOM, EDGE_RIGHT_X, EDGE_BOTTOM + 0.4)
+
 # source-line straps, one down the middle of each column onto its island's drain plate, with four
 # cuts of Via1 and Via2 wherever it crosses the rail of a row pair
 STRAP, FOOT_STRAP = 1.50, 2.00
