@@ -6,9 +6,9 @@ The saoffset bench held both bitlines behind about 1 kOhm of kit rppd from ideal
 
 Each bitline first carried the extracted wire of the edge column's BL, 5.24 fF, then the smallest bitline of the drawn core. The 16 cell instances add their access drains and the column adds its own devices. The bench keeps both sides equal so that its figure is the amplifier's own offset.
 
-The drawn core with the repaired ground return has wider source-line straps, and its inner bitlines carry 8.44 fF. The kickback turned out to put gain ahead of the latch (below), so a smaller wire gives a smaller sigma, not a larger one: 30 samples at fs_hot gave 6.25 mV with 5.24 fF (CI of afb7816) and 6.58 mV with 8.44 fF (`signoff sim signoff/budlow.toml saoffset --corner fs_hot --samples 30`). The bench now carries 8.44 fF on both sides, the wire of 14 of the 16 columns and the largest.
+The drawn core with the repaired ground return has wider source-line straps, and its inner bitlines carry 8.44 fF. The kickback turned out to put gain ahead of the latch (below), so a smaller wire gives a smaller sigma, not a larger one: 30 samples at fs_hot gave 6.25 mV with 5.24 fF (CI of afb7816) and 6.58 mV with 8.44 fF (`signoff sim signoff/budlow.toml saoffset --corner fs_hot --samples 30`). The bench now carries 8.44 fF on both sides, the wire of every bitline of the core within 0.02 fF.
 
-The edge columns are unequal in the core: 7.19 fF on BL against 8.44 fF on BLB in column 0 and 7.39 fF in column 15 (5.24 against 6.36 fF before the ground return was repaired, which gave +12.2 mV at fs_hot). With column 0's two wires the bench gives a systematic offset without mismatch of +10.9 mV at fs_hot, +10.3 mV at ff_hot, +9.7 mV at tt, +7.2 mV at sf_cold and +5.9 mV at ss_cold, against -0.3 to +0.3 mV with equal wires (one bisection step is 0.625 mV; scratch copy of the deck, `--samples 0`). The sigma row does not see a mean, so this offset is not in any figure yet, and it stands against the split at SAE of columns 0 and 15 (signoff/pending).
+The edge columns were unequal in the core before it had edge tracks: 7.19 fF on BL against 8.44 fF on BLB in column 0 and 7.39 fF in column 15 (5.24 against 6.36 fF before the ground return was repaired, which gave +12.2 mV at fs_hot). With column 0's two wires the bench gave a systematic offset without mismatch of +10.9 mV at fs_hot, +10.3 mV at ff_hot, +9.7 mV at tt, +7.2 mV at sf_cold and +5.9 mV at ss_cold, against -0.3 to +0.3 mV with equal wires (one bisection step is 0.625 mV, scratch copy of the deck, `--samples 0`). With the edge tracks BL0 and BL15 carry 8.45 fF, and column 0's wires give -0.31 mV at fs_hot, the figure of equal wires (note Edge column bitline balance).
 
 ## Release device
 
