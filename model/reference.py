@@ -29,7 +29,9 @@ DRIFT_LIMIT = 1e-3
 # the supply ramp drags VSSC up to about 0.7 V whatever its start (note Source line dragged up by the
 # supply ramp), and at ss_cold it comes back down with a time constant near 0.2 ms
 RUN_LENGTH = 600e-6
-BREAKPOINTS = (75e-9, 100e-9, 150e-9, 200e-9, 300e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
+# the cells relax for some 20 ns after the ramp ends at 50 ns; at ss and 1.32 V a step grown
+# unchecked over that stretch stopped the run with a time step too small near 67 ns
+BREAKPOINTS = (55e-9, 60e-9, 65e-9, 70e-9, 75e-9, 100e-9, 150e-9, 200e-9, 300e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
 EXTENSIONS = 3
 OUTPUT_STEP = 10e-6
 MAXIMUM_STEP = 5e-6
