@@ -159,18 +159,18 @@ Neither run stopped. The same sequence had run through at both corners before th
 
 ## Model against the transistors
 
-Written by `make model` (model/record.py) from the run of commit 438c3ca. The model's figures come from the model
+Written by `make model` (model/record.py) from the run of commit 5cd640c. The model's figures come from the model
 bench's block runs and fit at each corner, the transistors' from the whole macro with the extracted
 core, started from the core's own solved sleep state and run until the source line drifts less
 than 1 mV in 20 us. CPU seconds are those of the bench's own process and its simulators.
 
 | Corner | VDD (V) | T (C) | Model standby (nA) | Transistor standby (nA) | Error (%) | Model offset (mV) | Transistor offset (mV) | Model awake (nA) | Model reduction | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 5.62 | 5.51 | 2.0 | 242.2 | 242.7 | 19.6 | 4.97 | 86 |
-| ss_cold | 1.08 | 0 | 0.61 | 0.60 | 0.2 | 294.4 | 296.2 | 1.7 | 4.32 | 88 |
-| ff_hot | 1.32 | 70 | 116.02 | 115.71 | 0.3 | 234.9 | 236.1 | 737.8 | 11.78 | 80 |
-| sf_cold | 1.08 | 0 | 3.05 | 3.02 | 1.1 | 291.4 | 291.3 | 8.8 | 4.08 | 83 |
-| fs_hot | 1.32 | 70 | 31.71 | 31.45 | 0.8 | 223.2 | 224.6 | 203.9 | 10.74 | 84 |
+| tt | 1.20 | 27 | 5.62 | 5.51 | 2.0 | 242.2 | 242.7 | 19.6 | 4.97 | 172 |
+| ss_cold | 1.08 | 0 | 0.61 | 0.60 | 0.2 | 294.4 | 296.2 | 1.7 | 4.32 | 175 |
+| ff_hot | 1.32 | 70 | 116.02 | 115.71 | 0.3 | 234.9 | 236.1 | 737.8 | 11.78 | 167 |
+| sf_cold | 1.08 | 0 | 3.05 | 3.02 | 1.1 | 291.4 | 291.3 | 8.8 | 4.08 | 167 |
+| fs_hot | 1.32 | 70 | 31.71 | 31.45 | 0.8 | 223.2 | 224.6 | 203.9 | 10.74 | 164 |
 
 The largest error is 2.0 % at tt, against the 25 % of the model's agreement row.
 
