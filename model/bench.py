@@ -14,7 +14,7 @@ from pathlib import Path
 from model import blocks, fit, reference
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["model/budlow_model_tb.sv", "model/budlow_model.sv", "rtl/budlow_seq.sv"]
+SOURCES = ["model/budlow_model_tb.sv", "model/budlow_model_system.sv", "model/budlow_model.sv", "rtl/budlow_seq.sv"]
 MODEL_FIGURES = ["standby_na", "offset_mv", "vdd_seq_mv", "awake_na", "reduction", "i_array_na", "i_sink_na",
                  "i_switch_na", "i_rest_na", "failures", "checks"]
 

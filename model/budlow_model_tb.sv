@@ -22,16 +22,10 @@ module budlow_model_tb;
     integer checks = 0;
     event   fall;
 
-    budlow_model macro (
-        .CLK(CLK), .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q),
-        .SLEEP(SLEEP), .RST_N(RST_N), .READY(READY),
-        .SLEEP_ACK(SLEEP_ACK), .ACC_EN_SEQ(ACC_EN_SEQ), .READY_SEQ(READY_SEQ), .SEQ_RST_N(SEQ_RST_N),
-        .vdd(vdd), .vssc(vssc), .vdd_seq(vdd_seq), .i_supply(i_supply)
-    );
-
-    budlow_seq sequencer (
-        .CLK(CLK), .SEQ_RST_N(SEQ_RST_N), .SLEEP(SLEEP), .WAKE(WAKE),
-        .ACC_EN_SEQ(ACC_EN_SEQ), .READY_SEQ(READY_SEQ), .SLEEP_ACK(SLEEP_ACK)
+    budlow_model_system system (
+        .CLK(CLK), .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q), .SLEEP(SLEEP), .RST_N(RST_N), .WAKE(WAKE),
+        .READY(READY), .SLEEP_ACK(SLEEP_ACK), .ACC_EN_SEQ(ACC_EN_SEQ), .READY_SEQ(READY_SEQ),
+        .SEQ_RST_N(SEQ_RST_N), .vdd(vdd), .vssc(vssc), .vdd_seq(vdd_seq), .i_supply(i_supply)
     );
 
     // 20 MHz clock, held low while stopped
@@ -54,10 +48,10 @@ module budlow_model_tb;
 
     task automatic check_asleep(input string where);
         check(READY === 1'b0);
-        check(macro.ACC_EN === 1'b0);
-        check(macro.SLP_N === 1'b0);
-        if (READY !== 1'b0 || macro.ACC_EN !== 1'b0 || macro.SLP_N !== 1'b0)
-            $display("asleep %s: READY %b ACC_EN %b SLP_N %b", where, READY, macro.ACC_EN, macro.SLP_N);
+        check(system.macro.ACC_EN === 1'b0);
+        check(system.macro.SLP_N === 1'b0);
+        if (READY !== 1'b0 || system.macro.ACC_EN !== 1'b0 || system.macro.SLP_N !== 1'b0)
+            $display("asleep %s: READY %b ACC_EN %b SLP_N %b", where, READY, system.macro.ACC_EN, system.macro.SLP_N);
     endtask
 
     task automatic wait_ready(input string where);
@@ -115,8 +109,8 @@ module budlow_model_tb;
             A = word;
             D = ~pattern(word);
             @(fall);
-            check(macro.memory[word] === pattern(word));
-            if (macro.memory[word] !== pattern(word))
+            check(system.macro.memory[word] === pattern(word));
+            if (system.macro.memory[word] !== pattern(word))
                 $display("write in sleep reached word %0d", word);
             check_asleep("after a write");
         end
@@ -131,11 +125,11 @@ module budlow_model_tb;
         show("offset_mv", vssc * 1e3);
         show("vdd_seq_mv", vdd_seq * 1e3);
         show("awake_na", awake_current * 1e9);
-        show("reduction", macro.i_array(vdd, 0.0) / macro.i_array(vdd, vssc));
-        show("i_array_na", macro.i_array(vdd, vssc) * 1e9);
-        show("i_sink_na", (macro.i_clamp(vssc) + macro.i_footer(vssc)) * 1e9);
-        show("i_switch_na", macro.i_switch(vdd) * 1e9);
-        show("i_rest_na", (macro.i_sleep(vdd) - macro.i_switch(vdd)) * 1e9);
+        show("reduction", system.macro.i_array(vdd, 0.0) / system.macro.i_array(vdd, vssc));
+        show("i_array_na", system.macro.i_array(vdd, vssc) * 1e9);
+        show("i_sink_na", (system.macro.i_clamp(vssc) + system.macro.i_footer(vssc)) * 1e9);
+        show("i_switch_na", system.macro.i_switch(vdd) * 1e9);
+        show("i_rest_na", (system.macro.i_sleep(vdd) - system.macro.i_switch(vdd)) * 1e9);
 
         // wake with CLK back within one period, then read back
         SLEEP = 1'b0;

@@ -7,6 +7,8 @@ from pathlib import Path
 
 from model import fit
 
+ROOT = Path(__file__).resolve().parents[1]
+
 HEADING = "## Model against the transistors"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 KEYS = ("corner", "vdd", "temperature_c", "model", "transistors", "standby_error_pct", "cpu_seconds")
@@ -69,6 +71,21 @@ def replace_section(text, new, heading=HEADING):
     return text[:start] + new + ("\n" + text[end:] if following >= 0 else "")
 
 
+def commit_name():
+    """HEAD's short hash, with the tracked files that differ from it other than the records."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    name = commit.stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                             text=True, cwd=ROOT).stdout.split("\n")
+    changed = [line[3:] for line in changed if line.strip() and not line.endswith("doc/records.md")]
+    return name + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+
+
+def write_section(document, new, heading=HEADING):
+    document = Path(document)
+    document.write_text(replace_section(document.read_text(), new, heading))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the model bench's folder of corner runs")
@@ -76,10 +93,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         records = load(arguments.runs)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        run = f"the run of commit {commit or 'unknown'}"
-        document = Path(arguments.document)
-        document.write_text(replace_section(document.read_text(), section(records, run)))
+        write_section(arguments.document, section(records, f"the run of commit {commit_name()}"))
     except (RecordError, fit.FitError, OSError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,11 @@
 """Writes the figures of the datasheet's runs at every corner into doc/records.md."""
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.record import replace_section  # noqa: E402
+from model.record import commit_name, write_section  # noqa: E402
 
 HEADING = "## Benches of one CI corner, at every corner"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
@@ -86,11 +85,9 @@ def main(argv=None):
     parser.add_argument("--commit", help="the commit that the runs were made at (default: HEAD)")
     arguments = parser.parse_args(argv)
     try:
-        commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                                    text=True).stdout.strip()
-        new = section(arguments.runs, arguments.clock_runs, f"the run of commit {commit or 'unknown'}")
-        document = Path(arguments.document)
-        document.write_text(replace_section(document.read_text(), new, HEADING))
+        commit = arguments.commit or commit_name()
+        write_section(arguments.document, section(arguments.runs, arguments.clock_runs, f"the run of commit {commit}"),
+                      HEADING)
     except (RecordError, OSError) as error:
         print(f"datasheet_record: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,8 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_params_example.txt"
 BENCHES = {
     "model_bench": {
         "top": "budlow_seq_model_bench",
-        "sources": [ROOT / "rtl" / "bench" / "budlow_seq_model_bench.sv", ROOT / "model" / "budlow_model.sv", RTL],
+        "sources": [ROOT / "rtl" / "bench" / "budlow_seq_model_bench.sv", ROOT / "model" / "budlow_model_system.sv",
+                    ROOT / "model" / "budlow_model.sv", RTL],
         # plausible currents suffice for the logic checks
         "plusargs": [f"+params={PARAMETERS}"],
         "figures": ["failures", "checks"],

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes the sequencer's bench, reset test and flow figures of `make seq` into doc/records.md."""
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import flow_report  # noqa: E402
 import seq_bench  # noqa: E402
-from model.record import replace_section  # noqa: E402
+from model.record import commit_name, write_section  # noqa: E402
 
 HEADING = "## Sequencer bench and flow"
 
@@ -85,10 +84,8 @@ def main(argv=None):
     try:
         found = benches(arguments.seq_run)
         corners, route = flow(arguments.flow_work)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        document = Path(arguments.document)
-        new = section(found, corners, route, f"the run of commit {commit or 'unknown'}")
-        document.write_text(replace_section(document.read_text(), new, HEADING))
+        write_section(arguments.document, section(found, corners, route, f"the run of commit {commit_name()}"),
+                      HEADING)
     except (RecordError, seq_bench.BenchError, flow_report.ReportError, OSError) as error:
         print(f"seq_record: {error}", file=sys.stderr)
         return 1

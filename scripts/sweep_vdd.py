@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import retention, snm  # noqa: E402
 from model import bench  # noqa: E402
-from model.record import replace_section  # noqa: E402
+from model.record import commit_name, write_section  # noqa: E402
 
 CONFIG = "signoff/sweeps/retention.toml"
 PROCESSES = ("tt", "ss", "ff")
@@ -454,18 +454,9 @@ def section(state):
     return "\n".join(lines)
 
 
-def commit_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
-    name = commit.stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                             text=True, cwd=ROOT).stdout.split("\n")
-    changed = [line[3:] for line in changed if line.strip() and not line.endswith("doc/records.md")]
-    return name + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
-
-
 def record(state, out, document):
     write_tables(state, out)
-    document.write_text(replace_section(document.read_text(), section(state), HEADING))
+    write_section(document, section(state), HEADING)
 
 
 def main(argv=None):

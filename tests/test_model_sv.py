@@ -19,7 +19,8 @@ CLOSED_FORM = CASES / "model_params_closed_form.txt"
 GATE = CASES / "model_params_gate.txt"
 GATE_DOUBLED = CASES / "model_params_gate_doubled.txt"
 GATE_FLIPPED = CASES / "model_params_gate_flipped.txt"
-SOURCES = [ROOT / "model" / "budlow_model_tb.sv", ROOT / "model" / "budlow_model.sv", ROOT / "rtl" / "budlow_seq.sv"]
+SOURCES = [ROOT / "model" / "budlow_model_tb.sv", ROOT / "model" / "budlow_model_system.sv", ROOT / "model" / "budlow_model.sv",
+           ROOT / "rtl" / "budlow_seq.sv"]
 FIGURES = ["standby_na", "offset_mv", "vdd_seq_mv", "awake_na", "reduction", "i_array_na", "i_sink_na",
            "i_switch_na", "i_rest_na", "failures", "checks"]
 BOLTZMANN = 1.380649e-23
@@ -345,6 +346,6 @@ def test_bench_catches_broken_model(change, tmp_path):
     model = ROOT / "model" / "budlow_model.sv"
     broken = tmp_path / "budlow_model.sv"
     broken.write_text(edit(model.read_text(), *change))
-    image = compile_bench([SOURCES[0], broken, SOURCES[2]], tmp_path / "tb.vvp")
+    image = compile_bench([SOURCES[0], SOURCES[1], broken, SOURCES[3]], tmp_path / "tb.vvp")
     result = run(image, f"+params={EXAMPLE}", "+vdd=1.32")
     assert result.returncode != 0 or figures(result.stdout)["failures"] > 0

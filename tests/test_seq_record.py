@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import flow_report  # noqa: E402
 import seq_record  # noqa: E402
+from test_flow_report import work_folder  # noqa: E402
 
 
 def run_folder(tmp_path, model="seq_bench_known.log", reset="seq_reset_known.log"):
@@ -21,18 +21,7 @@ def run_folder(tmp_path, model="seq_bench_known.log", reset="seq_reset_known.log
 
 
 def flow_folder(tmp_path, slow="flow_slow.rpt", fast="flow_fast.rpt"):
-    work = tmp_path / "flow"
-    timing = work / "timing"
-    logs = work / "logs" / flow_report.STAGE
-    reports = work / "reports" / flow_report.STAGE
-    for folder in (timing, logs, reports):
-        folder.mkdir(parents=True)
-    shutil.copy(CASES / slow, timing / "slow.rpt")
-    shutil.copy(CASES / fast, timing / "fast.rpt")
-    shutil.copy(CASES / "flow_route_clean.log", logs / "5_2_route.log")
-    shutil.copy(CASES / "flow_route_clean_drc.rpt", reports / "5_route_drc.rpt")
-    shutil.copy(CASES / "flow_route_clean_antennas.log", reports / "drt_antennas.log")
-    return work
+    return work_folder(tmp_path / "flow", slow=slow, fast=fast)
 
 
 def record(tmp_path, **flow_cases):

@@ -114,12 +114,13 @@ def test_supply_grid_steps_down_from_the_top():
     assert all(a > b for a, b in zip(grid, grid[1:]))
 
 
-def test_record_section_replaced_in_place():
-    text = "# Records\n\n## A\n\none\n\n" + sweep_vdd.HEADING + "\n\nold\n\n## B\n\ntwo\n"
-    out = sweep_vdd.replace_section(text, sweep_vdd.HEADING + "\n\nnew\n", sweep_vdd.HEADING)
+def test_record_section_replaced_in_place(tmp_path):
+    document = tmp_path / "records.md"
+    document.write_text("# Records\n\n## A\n\none\n\n" + sweep_vdd.HEADING + "\n\nold\n\n## B\n\ntwo\n")
+    sweep_vdd.write_section(document, sweep_vdd.HEADING + "\n\nnew\n", sweep_vdd.HEADING)
+    out = document.read_text()
     assert "old" not in out and "new" in out
     assert out.index("## A") < out.index(sweep_vdd.HEADING) < out.index("## B")
-    assert sweep_vdd.replace_section("# Records\n", "## X\n", "## X").endswith("\n\n## X\n")
 
 
 def test_resume_keeps_only_the_same_finished_command(tmp_path):

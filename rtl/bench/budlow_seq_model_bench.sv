@@ -31,16 +31,10 @@ module budlow_seq_model_bench;
     logic [15:0] expected [0:15];
     event        fall;
 
-    budlow_model macro (
-        .CLK(CLK), .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q),
-        .SLEEP(SLEEP), .RST_N(RST_N), .READY(READY),
-        .SLEEP_ACK(SLEEP_ACK), .ACC_EN_SEQ(ACC_EN_SEQ), .READY_SEQ(READY_SEQ), .SEQ_RST_N(SEQ_RST_N),
-        .vdd(vdd), .vssc(vssc), .vdd_seq(vdd_seq), .i_supply(i_supply)
-    );
-
-    budlow_seq sequencer (
-        .CLK(CLK), .SEQ_RST_N(SEQ_RST_N), .SLEEP(SLEEP), .WAKE(WAKE),
-        .ACC_EN_SEQ(ACC_EN_SEQ), .READY_SEQ(READY_SEQ), .SLEEP_ACK(SLEEP_ACK)
+    budlow_model_system system (
+        .CLK(CLK), .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q), .SLEEP(SLEEP), .RST_N(RST_N), .WAKE(WAKE),
+        .READY(READY), .SLEEP_ACK(SLEEP_ACK), .ACC_EN_SEQ(ACC_EN_SEQ), .READY_SEQ(READY_SEQ),
+        .SEQ_RST_N(SEQ_RST_N), .vdd(vdd), .vssc(vssc), .vdd_seq(vdd_seq), .i_supply(i_supply)
     );
 
     // 20 MHz clock, held low while stopped
@@ -56,13 +50,13 @@ module budlow_seq_model_bench;
         if (SEQ_RST_N === 1'b1)
             rises++;
 
-    always @(posedge macro.latch)
+    always @(posedge system.macro.latch)
         sleeps++;
 
     // an XOR reduction, because Icarus 13 reads known bits as unknown in $isunknown of a concatenation
-    always @(READY, macro.ACC_EN, macro.SLP_N, SEQ_RST_N, SLEEP_ACK, READY_SEQ, ACC_EN_SEQ)
+    always @(READY, system.macro.ACC_EN, system.macro.SLP_N, SEQ_RST_N, SLEEP_ACK, READY_SEQ, ACC_EN_SEQ)
         if ($time > 0) begin
-            if (^{READY, macro.ACC_EN, macro.SLP_N, SEQ_RST_N, SLEEP_ACK, READY_SEQ, ACC_EN_SEQ} === 1'bx)
+            if (^{READY, system.macro.ACC_EN, system.macro.SLP_N, SEQ_RST_N, SLEEP_ACK, READY_SEQ, ACC_EN_SEQ} === 1'bx)
                 unknown_events++;
             if (CLK === 1'b1)
                 high_phase_events++;
@@ -86,14 +80,14 @@ module budlow_seq_model_bench;
     endtask
 
     task automatic check_asleep(input string where);
-        check(macro.latch === 1'b1 && macro.SLP_N === 1'b0, {where, ": sleep latch set, footer off"});
-        check(READY === 1'b0 && macro.ACC_EN === 1'b0, {where, ": READY and ACC_EN low"});
+        check(system.macro.latch === 1'b1 && system.macro.SLP_N === 1'b0, {where, ": sleep latch set, footer off"});
+        check(READY === 1'b0 && system.macro.ACC_EN === 1'b0, {where, ": READY and ACC_EN low"});
         check(SEQ_RST_N === 1'b0 && SLEEP_ACK === 1'b0, {where, ": sequencer held in reset"});
         check(vssc > 0.05 && vdd_seq < 0.1 * VDD, {where, ": source line at its offset, sequencer supply off"});
     endtask
 
     task automatic check_footer_on(input string where);
-        check(macro.latch === 1'b0 && macro.SLP_N === 1'b1 && vssc == 0.0 && vdd_seq == VDD,
+        check(system.macro.latch === 1'b0 && system.macro.SLP_N === 1'b1 && vssc == 0.0 && vdd_seq == VDD,
             {where, ": latch clear, footer on, sequencer supplied"});
     endtask
 
@@ -126,7 +120,7 @@ module budlow_seq_model_bench;
             end
             if (elapsed > count && READY !== 1'b1)
                 dropped++;
-            if (READY !== macro.ACC_EN)
+            if (READY !== system.macro.ACC_EN)
                 unequal++;
         end
         check(early == 0, $sformatf("%s: READY low through %0d cycles, high in %0d", where, count, early));
@@ -141,7 +135,7 @@ module budlow_seq_model_bench;
         SLEEP = 1'b1;
         @(posedge CLK);
         #(SETTLE);
-        check(READY === 1'b1 && macro.SLP_N === 1'b1, {where, ": READY held until the falling edge"});
+        check(READY === 1'b1 && system.macro.SLP_N === 1'b1, {where, ": READY held until the falling edge"});
         @(fall);
         #(SETTLE);
         if (stop_clock)
@@ -171,7 +165,7 @@ module budlow_seq_model_bench;
         CE = 1'b0;
         WE = 1'b0;
         for (int word = 0; word < 16; word++)
-            check(macro.memory[word] === expected[word], $sformatf("%s: word %0d written", where, word));
+            check(system.macro.memory[word] === expected[word], $sformatf("%s: word %0d written", where, word));
     endtask
 
     task automatic read_all(input string where);
@@ -207,7 +201,7 @@ module budlow_seq_model_bench;
         WE = 1'b0;
         A = other;
         #(SETTLE);
-        check(macro.memory[word] === expected[word], $sformatf("%s: write of word %0d blocked", where, word));
+        check(system.macro.memory[word] === expected[word], $sformatf("%s: write of word %0d blocked", where, word));
         @(fall);
         CE = 1'b0;
         #(SETTLE);
@@ -224,7 +218,7 @@ module budlow_seq_model_bench;
 
         // power-up reset from time zero
         #(SETTLE);
-        check(READY === 1'b0 && macro.ACC_EN === 1'b0 && SEQ_RST_N === 1'b0 && SLEEP_ACK === 1'b0,
+        check(READY === 1'b0 && system.macro.ACC_EN === 1'b0 && SEQ_RST_N === 1'b0 && SLEEP_ACK === 1'b0,
             "reset from time zero: outputs low, sequencer in reset");
         check_footer_on("reset from time zero");
         repeat (3) @(fall);
@@ -265,7 +259,7 @@ module budlow_seq_model_bench;
         check(sleeps == entries, "short SLEEP pulse: latch never set");
         check_footer_on("short SLEEP pulse");
         check(READY === 1'b0, "short SLEEP pulse: one wake count, READY low");
-        check(macro.memory[2] === expected[2], "short SLEEP pulse: write in the sampling cycle kept");
+        check(system.macro.memory[2] === expected[2], "short SLEEP pulse: write in the sampling cycle kept");
         expect_ready(wake_cycles(WAKE), "after a short SLEEP pulse");
         read_all("after a short SLEEP pulse");
 
@@ -277,7 +271,7 @@ module budlow_seq_model_bench;
         #(SETTLE);
         check_asleep("CLK stopped");
         for (int word = 0; word < 16; word++)
-            check(macro.memory[word] === expected[word], $sformatf("CLK stopped: word %0d held", word));
+            check(system.macro.memory[word] === expected[word], $sformatf("CLK stopped: word %0d held", word));
         @(fall);
         running = 1'b1;
         repeat (4) @(fall);
@@ -297,7 +291,7 @@ module budlow_seq_model_bench;
         repeat (10) @(fall);
         #(SETTLE);
         check(SEQ_RST_N === 1'b1, "SLEEP low, CLK stopped: sequencer released");
-        check(READY === 1'b0 && macro.ACC_EN === 1'b0 && SLEEP_ACK === 1'b0,
+        check(READY === 1'b0 && system.macro.ACC_EN === 1'b0 && SLEEP_ACK === 1'b0,
             "SLEEP low, CLK stopped: READY waits for CLK");
         @(fall);
         running = 1'b1;
@@ -311,7 +305,7 @@ module budlow_seq_model_bench;
         WAKE = 4'd5;
         #(SETTLE);
         check_footer_on("reset in sleep");
-        check(READY === 1'b0 && macro.ACC_EN === 1'b0 && SEQ_RST_N === 1'b0, "reset in sleep: sequencer in reset");
+        check(READY === 1'b0 && system.macro.ACC_EN === 1'b0 && SEQ_RST_N === 1'b0, "reset in sleep: sequencer in reset");
         @(fall);
         CE = 1'b1;
         WE = 1'b1;
@@ -321,7 +315,7 @@ module budlow_seq_model_bench;
         CE = 1'b0;
         WE = 1'b0;
         #(SETTLE);
-        check(macro.memory[3] === expected[3], "reset in sleep: write blocked");
+        check(system.macro.memory[3] === expected[3], "reset in sleep: write blocked");
         check(READY === 1'b0 && SEQ_RST_N === 1'b0, "reset in sleep: READY low with CLK running");
         @(fall);
         RST_N = 1'b1;
