@@ -7,17 +7,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "budlow_seq.sv"
-BENCHES = ROOT / "tests" / "seq"
+BENCHES = {
+    "reset": ROOT / "rtl" / "bench" / "budlow_seq_reset_bench.sv",
+    "sequence": ROOT / "tests" / "seq" / "tb_budlow_seq.sv",
+}
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
-def run_bench(bench, sources, work):
+def run_bench(name, sources, work):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
-    image = work / (bench + ".vvp")
+    image = work / (name + ".vvp")
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(BENCHES / (bench + ".sv"))] + [str(s) for s in sources],
+        ["iverilog", "-g2012", "-o", str(image), str(BENCHES[name])] + [str(s) for s in sources],
         capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
@@ -26,14 +29,24 @@ def run_bench(bench, sources, work):
 
 
 def verdict(output, name):
+    """(passed, lines that tell why not) of the reset bench's counts or the sequence bench's PASS line"""
+    if name == "reset":
+        counts = {}
+        for line in output.splitlines():
+            words = line.split(" = ")
+            if len(words) == 2 and words[0] in ("reset_unknowns", "failures", "checks") and words[1].isdigit():
+                counts[words[0]] = int(words[1])
+        failed = [line for line in output.splitlines() if line.startswith("miss")]
+        passed = len(counts) == 3 and counts["checks"] > 0 and counts["failures"] == counts["reset_unknowns"] == 0
+        return passed, failed or [f"counts {counts}"]
     failed = [line for line in output.splitlines() if line.startswith("FAIL")]
     passed = f"PASS {name}" in output
     return passed and not failed, failed
 
 
-@pytest.mark.parametrize("bench,name", [("tb_budlow_seq_reset", "reset"), ("tb_budlow_seq", "sequence")])
-def test_rtl(bench, name, tmp_path):
-    ok, failed = verdict(run_bench(bench, [RTL], tmp_path), name)
+@pytest.mark.parametrize("name", ["reset", "sequence"])
+def test_rtl(name, tmp_path):
+    ok, failed = verdict(run_bench(name, [RTL], tmp_path), name)
     assert ok, failed
 
 
@@ -47,8 +60,8 @@ def test_bench_catches_broken_design(change, tmp_path):
     assert change[0] in text
     broken = tmp_path / "budlow_seq.sv"
     broken.write_text(text.replace(change[0], change[1]))
-    outputs = run_bench("tb_budlow_seq_reset", [broken], tmp_path) + run_bench("tb_budlow_seq", [broken], tmp_path)
-    assert not (verdict(outputs, "reset")[0] and verdict(outputs, "sequence")[0])
+    reset, sequence = (run_bench(name, [broken], tmp_path) for name in ("reset", "sequence"))
+    assert not (verdict(reset, "reset")[0] and verdict(sequence, "sequence")[0])
 
 
 @pytest.fixture(scope="module")
@@ -64,9 +77,9 @@ def gate_netlist():
     return [netlist] + models
 
 
-@pytest.mark.parametrize("bench,name", [("tb_budlow_seq_reset", "reset"), ("tb_budlow_seq", "sequence")])
-def test_gate_level(bench, name, gate_netlist, tmp_path):
-    ok, failed = verdict(run_bench(bench, gate_netlist, tmp_path), name)
+@pytest.mark.parametrize("name", ["reset", "sequence"])
+def test_gate_level(name, gate_netlist, tmp_path):
+    ok, failed = verdict(run_bench(name, gate_netlist, tmp_path), name)
     assert ok, failed
 
 

@@ -64,6 +64,6 @@ rtl/bench/budlow_seq_model_bench.sv places budlow_seq inside the real-number mod
 | RST_N low in sleep, SLEEP falling under reset | READY after the count from the release |
 | whole run | no unknown output after time zero, no output change while CLK is high, 21 sleep entries |
 
-rtl/bench/budlow_seq_reset_bench.sv repeats the reset test of tests/seq/tb_budlow_seq_reset.sv, carries on to READY, and counts every unknown output bit one nanosecond after each CLK edge and at each check. `python3 scripts/seq_bench.py` compiles and runs both benches and prints failures and checks summed over the two, and the reset bench's reset_unknowns. It is the bench seq in signoff/budlow.toml.
+rtl/bench/budlow_seq_reset_bench.sv holds the sequencer in reset through a sleep entry, carries on to READY, and counts every unknown output bit one nanosecond after each CLK edge and at each check. `python3 scripts/seq_bench.py` compiles and runs both benches and prints failures and checks summed over the two, and the reset bench's reset_unknowns. It is the bench seq in signoff/budlow.toml, and tests/test_seq_rtl.py runs the reset bench on the RTL and on the synthesised kit-cell netlist.
 
 `signoff sim signoff/budlow.toml seq --corner tt` printed failures = 0, checks = 746 and reset_unknowns = 0, in 0.3 CPU seconds for the command (1.4 s with signoff itself). The planted fault tests/faults/wake_count_early.patch, which compares the counter with WAKE less one, gave failures = 29 in a patched copy (READY one cycle early wherever WAKE is 2 or more, and 15 cycles late for WAKE = 0).
