@@ -6,6 +6,12 @@ hold and read SNM of open-loop probe cells at the largest sleep offset
 * the offset bench's offset_mv is judged against it at every corner
 .param largest_offset=0.367
 
+* droop below VDD of the bitline on a read cell's high side while SAE is high and the wordline open,
+* from the sense amplifier's kickback: 164 mV at its deepest (fs_hot, 1.32 V), rounded up
+* the split bench's droop_mv is judged against it
+.param read_droop=0.2
+.csparam droop={read_droop}
+
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vss vss 0 0
@@ -177,5 +183,12 @@ alter vprobe_wl dc=$wordline
 alter vhold dc=0.03
 dc vsweep 0.03 $supply 0.005
 wrdata read_curves.txt t0 c0 t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7 t8 c8 t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15 t16 c16 t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23 t24 c24 t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
+
+* the same read with both bitlines at the drooped level
+let drooped = @vdd[dc] - droop
+set drooped = $&drooped
+alter vprobe_bit dc=$drooped
+dc vsweep 0.03 $supply 0.005
+wrdata disturb_curves.txt t0 c0 t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7 t8 c8 t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15 t16 c16 t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23 t24 c24 t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
 .endc
 .end

@@ -84,7 +84,7 @@ xwq q vss cparasitic c=5f
 .ic v(q)={vdd}
 
 .control
-save v(clk) v(sae) v(bl) v(blb) v(q) v(xc14.q) v(xc15.q)
+save v(clk) v(sae) v(wl14) v(wl15) v(bl) v(blb) v(q) v(xc14.q) v(xc15.q)
 tran 20p 40n
 let half = supply / 2
 
@@ -116,6 +116,35 @@ if q1 < sae1 or q2 < sae2 or q2 < clk2
   quit 1
 end
 
+* both read cells must still hold their data
+meas tran kept0 find v(xc14.q) at=39n
+meas tran kept1 find v(xc15.q) at=39n
+if kept0 > half or kept1 < half
+  echo "error: a read cell lost its data"
+  quit 1
+end
+
+* kickback onto the read cell's high side: the lowest level of its bitline while SAE is high and
+* the wordline still open, on BLB for the 0 of row 14 and on BL for the 1 of row 15
+meas tran sae1_end when v(sae)=$&half fall=1
+meas tran wl1_end when v(wl14)=$&half fall=1
+meas tran sae2_end when v(sae)=$&half fall=2
+meas tran wl2_end when v(wl15)=$&half fall=1
+let open1 = sae1_end
+if wl1_end < sae1_end
+  let open1 = wl1_end
+end
+let open2 = sae2_end
+if wl2_end < sae2_end
+  let open2 = wl2_end
+end
+if open1 <= sae1 or open2 <= sae2 or open1 > clk2
+  echo "error: SAE and the wordline were never high together"
+  quit 1
+end
+meas tran high_side1 min v(blb) from=$&sae1 to=$&open1
+meas tran high_side2 min v(bl) from=$&sae2 to=$&open2
+
 let split_zero = 1000 * (blb1 - bl1)
 let split_one = 1000 * (bl2 - blb2)
 let split = split_zero
@@ -130,10 +159,15 @@ let sense_delay = 1e9 * (q1 - sae1)
 if q2 - sae2 > q1 - sae1
   let sense_delay = 1e9 * (q2 - sae2)
 end
+let droop = 1000 * (supply - high_side1)
+if high_side2 < high_side1
+  let droop = 1000 * (supply - high_side2)
+end
 echo "split_mv = $&split"
 echo "split_zero_mv = $&split_zero"
 echo "split_one_mv = $&split_one"
 echo "sae_delay_ns = $&sae_delay"
 echo "sense_delay_ns = $&sense_delay"
+echo "droop_mv = $&droop"
 .endc
 .end

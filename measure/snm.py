@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-NAMES = {"hold": "hold_curves.txt", "read": "read_curves.txt"}
+NAMES = {"hold": "hold_curves.txt", "read": "read_curves.txt", "disturb": "disturb_curves.txt"}
 
 
 class SnmError(Exception):

@@ -81,6 +81,20 @@ def test_sweep_from_the_source_line_must_reach_the_low_level(tmp_path):
         snm.read_curves(broken(tmp_path, "\n".join(lines[:1] + lines[61:]) + "\n"))
 
 
+# read with both bitlines below the supply: the high level stops short of the sweep's top
+def test_drooped_high_level():
+    upper_left, lower_right = snm.lobes(*one_probe("snm_droop.txt"))
+    assert upper_left == pytest.approx(0.2, abs=1e-6)
+    assert lower_right == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, probe", [("snm_droop_pair.txt", 1), ("snm_droop_pair_reversed.txt", 0)])
+def test_deeper_droop_is_worst_in_either_order(name, probe):
+    value, worst = snm.worst_snm(CASES / name)
+    assert value == pytest.approx(2 / 15, abs=1e-6)
+    assert worst == probe
+
+
 def test_collapsed_lobe_gives_zero():
     assert snm.cell_snm(*one_probe("snm_monostable.txt")) == 0.0
 
@@ -92,18 +106,47 @@ def test_command_line_prints_the_figure():
     assert "hold_snm_mv = 133.33" in result.stdout
 
 
-def test_command_line_reads_the_run_folder(tmp_path):
+def run_folder(tmp_path):
     (tmp_path / "hold_curves.txt").write_text((CASES / "snm_step_symmetric.txt").read_text())
     (tmp_path / "read_curves.txt").write_text((CASES / "snm_pwl.txt").read_text())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.snm"], cwd=ROOT, env=environment,
+    (tmp_path / "disturb_curves.txt").write_text((CASES / "snm_droop_pair.txt").read_text())
+    return dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+
+
+def test_command_line_reads_the_run_folder(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "measure.snm"], cwd=ROOT, env=run_folder(tmp_path),
                             capture_output=True, text=True)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     hold = float(next(line for line in lines if line.startswith("hold_snm_mv")).split("=")[1])
     read = float(next(line for line in lines if line.startswith("read_snm_mv")).split("=")[1])
+    disturb = float(next(line for line in lines if line.startswith("disturb_snm_mv")).split("=")[1])
     assert hold == pytest.approx(500, abs=1.5)
     assert read == pytest.approx(133.33, abs=0.01)
+    assert disturb == pytest.approx(133.33, abs=0.01)
+    assert "disturb_worst_probe = 1" in lines
+
+
+def test_command_line_fails_without_the_disturb_curves(tmp_path):
+    environment = run_folder(tmp_path)
+    (tmp_path / "disturb_curves.txt").unlink()
+    result = subprocess.run([sys.executable, "-m", "measure.snm"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "disturb_curves.txt" in result.stderr
+    assert "snm_mv" not in result.stdout
+
+
+def test_command_line_fails_on_garbled_disturb_curves(tmp_path):
+    environment = run_folder(tmp_path)
+    path = tmp_path / "disturb_curves.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-01", "e-0x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "measure.snm"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "non-numeric" in result.stderr
 
 
 def test_command_line_fails_without_input(tmp_path):

@@ -5,9 +5,9 @@ from pathlib import Path
 HERE = Path(__file__).parent
 
 
-def falling(start, stop, low=0.0):
-    """Inverter output: 1 V up to start, falling linearly to low at stop."""
-    return lambda x: low + (1.0 - low) * min(1.0, max(0.0, 1.0 - (x - start) / (stop - start)))
+def falling(start, stop, low=0.0, high=1.0):
+    """Inverter output: high up to start, falling linearly to low at stop."""
+    return lambda x: low + (high - low) * min(1.0, max(0.0, 1.0 - (x - start) / (stop - start)))
 
 
 def step(trip_mv):
@@ -40,6 +40,14 @@ def main():
     vssc = [0.3 + index * 0.005 for index in range(141)]
     write_case("vssc", vssc, [(falling(0.475, 0.825, 0.3), falling(0.475, 0.825, 0.3)),
                               (falling(0.44, 0.79, 0.3), falling(0.58, 0.93, 0.3))])
+
+    # read with drooped bitlines: the high level stops below the 1 V sweep. Falling at a slope of 2
+    # from 0.8 V, the square runs from (0, 0.6) to (0.2, 0.8), and from 0.6 V from (1/15, 7/15) to (0.2, 0.6)
+    drooped = (falling(0.2, 0.6, high=0.8), falling(0.2, 0.6, high=0.8))
+    deeper = (falling(0.2, 0.5, high=0.6), falling(0.2, 0.5, high=0.6))
+    write_case("droop", coarse, [drooped])
+    write_case("droop_pair", coarse, [drooped, deeper])
+    write_case("droop_pair_reversed", coarse, [deeper, drooped])
 
     # both halves fall only to 0.5 V, so the curves cross once and no lobe is left
     write_case("monostable", coarse, [(lambda x: 1.0 - 0.5 * x, lambda x: 1.0 - 0.5 * x)])
