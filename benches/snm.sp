@@ -12,6 +12,12 @@ hold and read SNM of open-loop probe cells at the largest sleep offset
 .param read_droop=0.2
 .csparam droop={read_droop}
 
+* rise above VDD of the read cell's low-side bitline when the precharge releases it, from the
+* precharge gate's coupling: 33 mV at fs_hot, 1.32 V, rounded up
+* the split bench's overshoot_mv is judged against it
+.param read_overshoot=0.05
+.csparam overshoot={read_overshoot}
+
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vss vss 0 0
@@ -178,8 +184,11 @@ set wr_vecnames
 set numdgt=7
 wrdata hold_curves.txt t0 c0 t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7 t8 c8 t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15 t16 c16 t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23 t24 c24 t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31
 
-* read sweep, wordline and bitlines at VDD, probe source at the bounce
+* read sweep, wordline at VDD, bitlines at the precharge's overshoot, probe source at the bounce
+let raised = @vdd[dc] + overshoot
+set raised = $&raised
 alter vprobe_wl dc=$wordline
+alter vprobe_bit dc=$raised
 alter vhold dc=0.03
 dc vsweep 0.03 $supply 0.005
 wrdata read_curves.txt t0 c0 t1 c1 t2 c2 t3 c3 t4 c4 t5 c5 t6 c6 t7 c7 t8 c8 t9 c9 t10 c10 t11 c11 t12 c12 t13 c13 t14 c14 t15 c15 t16 c16 t17 c17 t18 c18 t19 c19 t20 c20 t21 c21 t22 c22 t23 c23 t24 c24 t25 c25 t26 c26 t27 c27 t28 c28 t29 c29 t30 c30 t31 c31

@@ -145,6 +145,11 @@ end
 meas tran high_side1 min v(blb) from=$&sae1 to=$&open1
 meas tran high_side2 min v(bl) from=$&sae2 to=$&open2
 
+* precharge release: the highest level of the read cell's low-side bitline from the clock edge until
+* its wordline closes, on BL for the 0 of row 14 and on BLB for the 1 of row 15
+meas tran low_side1 max v(bl) from=$&clk1 to=$&wl1_end
+meas tran low_side2 max v(blb) from=$&clk2 to=$&wl2_end
+
 let split_zero = 1000 * (blb1 - bl1)
 let split_one = 1000 * (bl2 - blb2)
 let split = split_zero
@@ -168,6 +173,11 @@ echo "split_zero_mv = $&split_zero"
 echo "split_one_mv = $&split_one"
 echo "sae_delay_ns = $&sae_delay"
 echo "sense_delay_ns = $&sense_delay"
+let overshoot = 1000 * (low_side1 - supply)
+if low_side2 > low_side1
+  let overshoot = 1000 * (low_side2 - supply)
+end
 echo "droop_mv = $&droop"
+echo "overshoot_mv = $&overshoot"
 .endc
 .end

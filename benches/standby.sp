@@ -36,10 +36,11 @@ vsteps STEPS 0 pwl(0 0
 .include $ROOT/build/stim/start_budlow.sp
 
 .control
-* footer and clamp by name from the simulated netlist, since the extraction renumbers them
-set source_line_probes = ( `python3 $ROOT/scripts/source_line.py xdut.xmacro.xcore run.sp cells.spice` )
+* footer and clamp by name from the simulated netlist, since the extraction renumbers them; setcs
+* keeps the case of the project's path, which ngspice folds to lower case in a set line
+setcs source_line_probes = ( `python3 $ROOT/scripts/source_line.py xdut.xmacro.xcore run.sp cells.spice` )
 * control block's share: channel current of every control device with a diffusion on VDD
-set control_probes = ( `python3 $ROOT/scripts/source_line.py --supply control xdut.xmacro.xcontrol run.sp cells.spice` )
+setcs control_probes = ( `python3 $ROOT/scripts/source_line.py --supply control xdut.xmacro.xcontrol run.sp cells.spice` )
 save i(vsupply) v(vdd_source) v(sleep) v(clk) v(xdut.xmacro.xcore.vssc) $source_line_probes $control_probes @n.xdut.xmacro.xsleep.xsw.nsg13_lv_pmos[ids]
 .include $ROOT/build/stim/cells_save_budlow.ctl
 tran 1n 1.101m 0 2u uic

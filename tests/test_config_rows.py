@@ -32,6 +32,17 @@ def test_droop_row_holds_the_disturb_probes_droop():
     assert disturb[0]["figure"] == "snm.disturb_snm_mv"
 
 
+def test_overshoot_row_holds_the_read_probes_overshoot():
+    deck = (ROOT / "benches" / "snm.sp").read_text()
+    held = re.findall(r"^\.param read_overshoot=(\S+)", deck, re.MULTILINE)
+    assert len(held) == 1
+    rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
+    row = [row for row in rows if row["name"] == "read_overshoot_held"]
+    assert len(row) == 1
+    assert row[0]["figure"] == "split.overshoot_mv"
+    assert row[0]["max"] == float(held[0]) * 1000
+
+
 def test_power_coverage_row_counts_every_read_of_the_program():
     sys.path.insert(0, str(ROOT / "scripts"))
     import stimulus

@@ -51,8 +51,8 @@ Thirty samples at 1.08 V (`signoff sim signoff/budlow.toml snm --corner C -j 1`)
 
 | Row | Corner | Figure | Limit | Worst sample | CPU |
 |---|---|---|---|---|---|
-| read_disturb_snm | fs_hot | 91.85 mV | at least 50 mV | 15 (read_snm there 85.56 mV) | 174 s for 60 samples |
-| read_disturb_snm | ff_hot | 77.62 mV | at least 50 mV | 15 (read_snm there 71.02 mV) | 195 s for 60 samples |
+| read_disturb_snm | fs_hot | 91.85 mV | at least 50 mV | 15 (read_snm there 85.56 mV, bitlines at VDD) | 174 s for 60 samples |
+| read_disturb_snm | ff_hot | 77.62 mV | at least 50 mV | 15 (read_snm there 71.02 mV, bitlines at VDD) | 195 s for 60 samples |
 | read_droop_held | fs_hot | 163.9 mV | at most 200 mV | | 93 s |
 | read_droop_held | ss_cold | 98.2 mV | at most 200 mV | | 120 s |
 | read_droop_held | sf_cold | 91.3 mV | at most 200 mV | | 187 s |
@@ -65,4 +65,8 @@ The third sweep raises the Newton iterations of one snm sample from 1119 to 1770
 
 ## Bitlines above VDD
 
-The same runs show both bitlines about 30 mV above VDD when the wordline opens (1.352 V at 1.32 V, 1.110 V at 1.08 V), and up to 165 mV above VDD after SAE falls (1.485 V at ff_hot). The read SNM rows hold the probes' bitlines at VDD, so the 30 mV at the start of a read is not in their figures yet (signoff/pending).
+When the precharge releases the bitlines, its gate's rise couples both of them up, to 1.352 V at fs_hot and 1.32 V, just as the wordline opens. The cell's low node then sees a bitline above VDD and a larger read bump than the read sweep gave with its bitlines at VDD. After SAE falls the high-side bitline rises further, to 1.475 V at fs_hot, but by then the wordline is closing and that bitline sits on the cell's high node, so it cannot disturb the cell. The low-side bitline is near ground at that time.
+
+The split bench prints overshoot_mv, the highest level above VDD of the read cell's low-side bitline from the clock edge until its wordline closes, the larger of the two reads. It gave 31.5 mV at ss_cold, 32.2 mV at sf_cold, 33.9 mV at fs_hot and 33.7 mV at ff_hot (`signoff sim signoff/budlow.toml split --corner C`). The snm bench's read sweep now holds both probe bitlines 50 mV above VDD (read_overshoot in benches/snm.sp), and the row read_overshoot_held keeps overshoot_mv at most 50 mV at the split bench's corners. With the raised bitlines the worst read SNM at ff_hot and 1.08 V fell from 71.02 to 69.43 mV (sample 15, `signoff sim signoff/budlow.toml snm --corner ff_hot`), against the 50 mV of read_snm.
+
+A bitline 155 mV above VDD forward-biases the precharge devices' drains to their well by that much, which passes no current of note, and the precharge pulls it back to VDD within 0.8 ns.
