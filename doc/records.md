@@ -176,7 +176,7 @@ The largest error is 2.0 % at tt, against the 25 % of the model's agreement row.
 
 ## Retention sweep
 
-Written by `make sweep-vdd` (scripts/sweep_vdd.py) from the run of commit c8e37a3 started 2026-12-21 14:18, resumed with --resume at commit 0aae211 with uncommitted changes to signoff/pending 2026-12-21 14:46 with its checks stage run again, which kept the signoff runs already finished (build/sweep). The macro is swept in sleep at the nine corners of signoff/sweeps/retention.toml: tt, ss and ff at 0, 27 and 70 C, passives typical. Standby current and sleep offset come from the model. The model bench ran at each corner at 1.32 V, and its fitted parameter file was fed to the model's Icarus bench every 20 mV from 1.32 V down. The model's block runs reach down to 0.6 V, so its figures below that supply are extrapolated.
+Written by `make sweep-vdd` (scripts/sweep_vdd.py) from the run of commit 59ef221 started 2026-12-21 16:49 (build/sweep). The macro is swept in sleep at the nine corners of signoff/sweeps/retention.toml: tt, ss and ff at 0, 27 and 70 C, passives typical. Standby current and sleep offset come from the model. The model bench ran at each corner at 1.32 V, and its fitted parameter file was fed to the model's Icarus bench every 20 mV from 1.32 V down. The model's block runs reach down to 0.6 V, so its figures below that supply are extrapolated.
 
 The data-loss supply comes from the snm bench on transistors: 32 probe cells in each of 30 mismatch samples with the seeds of the CI rows, the probes held at the model's sleep offset at that supply. A bisection on VDD from 0.10 to 0.74 V stops when the bracket is 10 mV wide. A supply is lost where the worst cell of any sample has no square left in its butterfly (measure/retention.py), and the lowest supply found held is given with it.
 
@@ -185,8 +185,8 @@ The data-loss supply comes from the snm bench on transistors: 32 probe cells in 
 | tt_0 | 0.240 V | 0.250 V | 2.78 mV (sample 24, probe 19) | 129.8 mV | 5.71 nA | 5.50 nA | 279.1 mV | 278.7 mV | 0.211 nA |
 | tt_27 | 0.260 V | 0.270 V | 2.61 mV (sample 24, probe 19) | 147.3 mV | 8.12 nA | 7.91 nA | 257.8 mV | 258.2 mV | 1.12 nA |
 | tt_70 | 0.290 V | 0.300 V | 3.65 mV (sample 24, probe 19) | 168.2 mV | 22.7 nA | 22.6 nA | 236.8 mV | 237.9 mV | 10.4 nA |
-| ss_0 | 0.200 V | 0.210 V | 2.68 mV (sample 24, probe 19) | 99.3 mV | 1.59 nA | stopped | 325.1 mV | stopped | 0.0111 nA |
-| ss_27 | 0.230 V | 0.240 V | 0.74 mV (sample 24, probe 19) | 130.5 mV | 2.05 nA | stopped | 301.0 mV | stopped | 0.0686 nA |
+| ss_0 | 0.200 V | 0.210 V | 2.68 mV (sample 24, probe 19) | 99.3 mV | 1.59 nA | 1.55 nA | 325.1 mV | 325.1 mV | 0.0111 nA |
+| ss_27 | 0.230 V | 0.240 V | 0.74 mV (sample 24, probe 19) | 130.5 mV | 2.05 nA | 1.97 nA | 301.0 mV | 299.7 mV | 0.0686 nA |
 | ss_70 | 0.270 V | 0.280 V | 0.03 mV (sample 24, probe 19) | 164.1 mV | 4.46 nA | 4.40 nA | 262.4 mV | 262.6 mV | 1.23 nA |
 | ff_0 | 0.260 V | 0.270 V | 4.45 mV (sample 24, probe 19) | 156.9 mV | 20.0 nA | 19.4 nA | 245.3 mV | 246.2 mV | 2.42 nA |
 | ff_27 | 0.270 V | 0.280 V | 0.83 mV (sample 24, probe 19) | 169.5 mV | 34.1 nA | 33.4 nA | 234.8 mV | 236.0 mV | 9.89 nA |
@@ -210,12 +210,12 @@ The model against the transistors below 1.32 V, from `signoff sim signoff/sweeps
 
 | Corner | VDD | Standby, sweep's model | Standby, the run's own model | Standby, transistors | Sweep's model against transistors | Offset, sweep's model | Offset, own model | Offset, transistors | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.84 V | 2.29 nA | 2.29 nA | 2.28 nA | +0.5 % | 195.7 mV | 195.7 mV | 196.5 mV | 151 s |
-| tt_27 | 0.48 V | 1.40 nA | 1.43 nA | 1.44 nA | -2.5 % | 161.1 mV | 160.5 mV | 162.0 mV | 153 s |
+| tt_27 | 0.84 V | 2.29 nA | 2.29 nA | 2.28 nA | +0.5 % | 195.7 mV | 195.7 mV | 196.5 mV | 153 s |
+| tt_27 | 0.48 V | 1.40 nA | 1.43 nA | 1.44 nA | -2.5 % | 161.1 mV | 160.5 mV | 162.0 mV | 160 s |
 | tt_27 | 0.36 V | 1.23 nA | 1.31 nA | 1.32 nA | -6.5 % | 153.1 mV | 150.7 mV | 153.2 mV | 151 s |
-| ff_70 | 0.84 V | 83.0 nA | 83.0 nA | 82.9 nA | +0.0 % | 212.0 mV | 212.0 mV | 212.7 mV | 149 s |
-| ff_70 | 0.48 V | 70.8 nA | 70.5 nA | 70.0 nA | +1.0 % | 196.4 mV | 195.4 mV | 194.2 mV | 143 s |
-| ff_70 | 0.36 V | 67.5 nA | 66.7 nA | 66.2 nA | +2.0 % | 191.5 mV | 188.5 mV | 186.6 mV | 139 s |
+| ff_70 | 0.84 V | 83.0 nA | 83.0 nA | 82.9 nA | +0.0 % | 212.0 mV | 212.0 mV | 212.7 mV | 153 s |
+| ff_70 | 0.48 V | 70.8 nA | 70.5 nA | 70.0 nA | +1.0 % | 196.4 mV | 195.4 mV | 194.2 mV | 147 s |
+| ff_70 | 0.36 V | 67.5 nA | 66.7 nA | 66.2 nA | +2.0 % | 191.5 mV | 188.5 mV | 186.6 mV | 150 s |
 
 Supplies tried by the bisection, with the worst hold SNM of the 30 samples:
 
@@ -231,20 +231,18 @@ Supplies tried by the bisection, with the worst hold SNM of the 30 samples:
 | ff_27 | 0.740 V 203.63 mV, 0.100 V 0.00 mV, 0.420 V 65.65 mV, 0.260 V 0.00 mV, 0.340 V 28.41 mV, 0.300 V 9.87 mV, 0.280 V 0.83 mV, 0.270 V 0.00 mV |
 | ff_70 | 0.740 V 184.48 mV, 0.100 V 0.00 mV, 0.420 V 51.57 mV, 0.260 V 0.00 mV, 0.340 V 15.00 mV, 0.300 V 0.00 mV, 0.320 V 6.09 mV, 0.310 V 1.73 mV |
 
-These runs failed or stopped:
-
-- model bench at ss_0, 1.32 V: model: ngspice stopped with exit code 1 on build/sweep/model/spec/model/ss_0/standby.sp (see build/sweep/model/spec/model/ss_0/standby.log); the fitted model is swept
-- model bench at ss_27, 1.32 V: model: ngspice stopped with exit code 1 on build/sweep/model/spec/model/ss_27/standby.sp (see build/sweep/model/spec/model/ss_27/standby.log); the fitted model is swept
+Every run ran through.
 
 | Stage | Runs | CPU minutes |
 |---|---|---|
-| model bench at 1.32 V | 9 | 25.5 |
-| model in Icarus | 558 | 0.3 |
-| model bench below 1.32 V | 6 | 28.6 |
-| snm samples of the bisection | 2160 | 59.1 |
-| all | | 113.5 |
+| model bench at 1.32 V | 9 | 23.5 |
+| model in Icarus | 558 | 0.2 |
+| model bench below 1.32 V | 6 | 15.4 |
+| snm samples of the bisection | 2160 | 52.9 |
+| all | | 91.9 |
 
 The CSV files of build/sweep (standby.csv, butterfly.csv, data_loss.csv, bisection.csv) hold the figures for plotting.
+
 
 ## Benches of one CI corner, at every corner
 

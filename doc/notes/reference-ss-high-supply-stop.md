@@ -22,3 +22,7 @@ through the relaxation. The model bench at ss_0 and ss_27 of signoff/sweeps/rete
 through: 1.552 nA and 325.1 mV at ss_0, 1.973 nA and 299.7 mV at ss_27, with the model within 2.47
 and 3.81 % (`signoff sim signoff/sweeps/retention.toml model --corner ss_0` and `--corner ss_27`,
 before the commit that added the breakpoints, with the change in the working tree).
+
+`make sweep-vdd`, run from a clean clone of commit 59ef221, then gave a transistor standby at all
+nine corners of the sweep at 1.32 V, 1.55 nA at ss_0 and 1.97 nA at ss_27, with no run stopped
+(doc/records.md, Retention sweep).
