@@ -50,10 +50,13 @@ flow:
 	$(PYTHON) scripts/flow_report.py
 
 # the benches that CI runs at one corner, at every corner, a clock in sleep, and the butterfly of the
-# hold SNM row's corner, recorded in doc/records.md with the datasheet's plots
+# hold SNM row's corner, recorded in doc/records.md with the datasheet's plots. The first two runs judge
+# every row at every corner, also where the specification sets a row at one corner, so their verdict is
+# ignored; the record fails on a corner that has no run and writes a figure that a run did not print
+# as stopped.
 datasheet: build
-	$(SIGNOFF) sim signoff/sweeps/datasheet.toml standby access power wakeup --corner $(MODEL_CORNERS) --out build/datasheet
-	$(SIGNOFF) sim signoff/sweeps/datasheet.toml sleep_clock --corner ff_hot,fs_hot --out build/datasheet_clock
+	-$(SIGNOFF) sim signoff/sweeps/datasheet.toml standby access power wakeup --corner $(MODEL_CORNERS) --out build/datasheet
+	-$(SIGNOFF) sim signoff/sweeps/datasheet.toml sleep_clock --corner ff_hot,fs_hot --out build/datasheet_clock
 	$(SIGNOFF) sim signoff/budlow.toml snm --corner ff_hot --samples 30 --at vdd=1.08 --out build/datasheet_snm
 	$(PYTHON) scripts/datasheet_record.py build/datasheet/spec build/datasheet_clock/spec doc/records.md
 	$(PYTHON) scripts/plots.py access build/datasheet/spec/access/ss_cold build/stim/access.ops doc/access.png

@@ -48,7 +48,7 @@ def table(runs, bench, corners):
              "|---|" + "---|" * len(rows)]
     for corner in corners:
         folder = Path(runs) / bench / corner
-        if not folder.is_dir():
+        if not (folder / "run.log").is_file():
             raise RecordError(f"no run of {bench} at {corner} in {runs}")
         values = printed(folder)
         cells = []

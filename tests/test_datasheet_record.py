@@ -33,3 +33,9 @@ def test_table_marks_a_missing_figure(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(datasheet_record.RecordError):
         datasheet_record.table(tmp_path, "wakeup", ("tt",))
+
+
+def test_run_folder_without_log_fails(tmp_path):
+    (tmp_path / "wakeup" / "tt").mkdir(parents=True)
+    with pytest.raises(datasheet_record.RecordError):
+        datasheet_record.table(tmp_path, "wakeup", ("tt",))
