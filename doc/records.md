@@ -304,3 +304,21 @@ rising edges and the pin's leakage while CLK is high, which the driver's own sup
 |---|---|---|---|---|---|
 | ff_hot | 115.71 | 115.76 | 115.64 | 1.366 | 469.4 |
 | fs_hot | 31.45 | 31.48 | 31.21 | 1.039 | 454.1 |
+
+## Sequencer bench and flow
+
+Written by `make seq` (scripts/seq_record.py) from the run of commit d055d1f. The sequencer's RTL ran in Icarus inside
+the macro's model, and alone in its reset test. The flow is the stock OpenROAD flow on sg13g2_stdcell,
+timed by OpenSTA with each corner's Liberty and a 5 % derate.
+
+| Bench | Checks | Failures | Unknown outputs |
+|---|---|---|---|
+| sequencer in the model | 736 | 0 | |
+| reset test | 10 | 0 | 0 of 29 samples |
+
+| Liberty corner | Setup slack (ns) | Setup violations | Hold slack (ns) | Hold violations | Endpoints |
+|---|---|---|---|---|---|
+| slow | 13.248 | 0 | 0.320 | 0 | 17 |
+| fast | 14.162 | 0 | 0.106 | 0 | 17 |
+
+The routed sequencer has 0 detailed route and antenna violations.
