@@ -246,7 +246,7 @@ The CSV files of build/sweep (standby.csv, butterfly.csv, data_loss.csv, bisecti
 
 ## Benches of one CI corner, at every corner
 
-Written by `make datasheet` (scripts/datasheet_record.py) from the run of commit 0d9f491, with the extracted core and
+Written by `make datasheet` (scripts/datasheet_record.py) from the run of commit b295bec, with the extracted core and
 the other blocks as schematics. CI runs these benches at one corner each. A figure that a run did
 not print is written as stopped. The standby bench waits 1 ms in sleep, which settles the source
 line at the hot corners only, and its measure stops where a window has not settled. Its offset is
@@ -258,7 +258,7 @@ the mean from 1.0 to 1.1 ms, which at ss_cold is still rising (the settled offse
 | Corner | standby (nA) | offset (mV) | array reduction | macro reduction | control in sleep (nA) | cells lost |
 |---|---|---|---|---|---|---|
 | tt | 5.51 | 242.7 | 5.18 | 3.72 | 0.58 | 0 |
-| ss_cold | stopped, no figure | 233.0 | stopped, no figure | stopped, no figure | stopped, no figure | 0 |
+| ss_cold | stopped, no figure | 232.9 | stopped, no figure | stopped, no figure | stopped, no figure | 0 |
 | ff_hot | 115.71 | 236.1 | 11.53 | 6.48 | 14.04 | 0 |
 | sf_cold | 3.02 | 291.3 | 4.12 | 3.00 | 0.26 | 0 |
 | fs_hot | 31.45 | 224.6 | 10.60 | 6.57 | 2.99 | 0 |
@@ -270,7 +270,7 @@ the mean from 1.0 to 1.1 ms, which at ss_cold is still rising (the settled offse
 | tt | 2.813 |
 | ss_cold | 4.336 |
 | ff_hot | 2.114 |
-| sf_cold | 3.409 |
+| sf_cold | 3.410 |
 | fs_hot | 2.510 |
 
 ### power
@@ -278,7 +278,7 @@ the mean from 1.0 to 1.1 ms, which at ss_cold is still rising (the settled offse
 | Corner | power at 20 MHz (uW) | read errors |
 |---|---|---|
 | tt | 46.2 | 0 |
-| ss_cold | 35.5 | 0 |
+| ss_cold | 35.6 | 0 |
 | ff_hot | 60.3 | 0 |
 | sf_cold | 36.6 | 0 |
 | fs_hot | 57.5 | 0 |
