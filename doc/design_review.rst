@@ -8,7 +8,7 @@ benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). The drawn core was read the same way, with its layout
 script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
 design as it was, and the design carries its fix. The last column gives the
-state from one run, the clean-clone CI run of commit 2dc945f
+state from one run, the clean-clone CI run of commit bb4c1d0
 (build/signoff/budlow/spec/table.md), unless the row names another run.
 
 .. list-table::
@@ -114,12 +114,12 @@ state from one run, the clean-clone CI run of commit 2dc945f
        minutes. The snm deck no longer holds the core, and the power program
        is shorter.
      - CI prints its run time and the CPU minutes of each bench's runs.
-     - not met (pending): an snm sample takes 2.1 s and a saoffset sample 4.4 s,
-       within 5 s, but one function run takes 16.6 minutes against 10,
-       and power, access, standby and wake-up take 9.3, 6.0, 6.0 and 3.1
-       minutes against 3. CI took 1507 s, within the 30-minute aim, and
-       174 CPU minutes with the model bench (14.4), the sequencer's bench
-       and flow (1.5) and the three planted faults (5.6)
+     - not met (pending): an snm sample takes 2.6 s and a saoffset sample 3.8 s,
+       within 5 s, but one function run takes 17.3 minutes against 10,
+       and power, access, standby and wake-up take 10.6, 7.5, 7.2 and 3.6
+       minutes against 3. CI took 1624 s, within the 30-minute aim, and
+       186 CPU minutes with the model bench (14.0), the sequencer's bench
+       and flow (1.4) and the three planted faults (7.5)
    * - R9
      - The inverter row of the kit notes was labelled with the wrong input.
      - minor
@@ -137,13 +137,14 @@ state from one run, the clean-clone CI run of commit 2dc945f
        wordline opens, and hold SNM is taken with the wordline low, so no row
        sees it.
      - serious
-     - The snm bench also sweeps the probes with wordline and bitlines at VDD
+     - The snm bench also sweeps the probes with the wordline at VDD, both
+       bitlines at the 50 mV bound of the precharge's overshoot above VDD
        and VSSC at the 30 mV bound of the read bounce. The access device is
        0.15/0.25 um for read stability.
      - The project's row read_snm, at least 50 mV for the worst of 30 samples
        at every corner. The access bench prints the bounce of a whole-row read.
-     - passes: read SNM 71.0 mV at ff_hot, read bounce 7.9 to 14.4 mV in the
-       bounce bench
+     - passes: read SNM 69.4 mV at ff_hot, read bounce 7.9 to 14.4 mV in the
+       bounce bench, overshoot 31.5 to 33.9 mV in the split bench
    * - F1
      - The sense amplifier offset sigma is 14.0 mV at ff_hot, close to the 15
        mV limit, and the latch NMOS pair gives 72 % of the variance.
@@ -251,7 +252,7 @@ state from one run, the clean-clone CI run of commit 2dc945f
        Newton iterations; trtol 7 and chgtol 1e-13 stopped runs at some
        corners, so they are not used.
      - CI prints its run time.
-     - passes: each function run took at most 16.6 minutes, within 20, and CI 1507 s
+     - passes: each function run took at most 17.3 minutes, within 20, and CI 1624 s
    * - F12
      - The leakage reduction owes much to the lengthened access device, which
        leaks more with the source line grounded.
@@ -259,7 +260,9 @@ state from one run, the clean-clone CI run of commit 2dc945f
      - No change to the cell. The datasheet gives the idle current awake beside
        the reduction.
      - datasheet
-     - not built yet (pending with the datasheet)
+     - done: the datasheet gives the idle current awake, 20.5 nA at tt and
+       750 nA at ff_hot, beside the array's reduction of 5.18 and 11.53 and
+       the macro's of 3.72 and 6.48 (make datasheet runs of b295bec)
    * - F13
      - The wake-up time was quantized to 1 ns.
      - minor
@@ -351,9 +354,17 @@ state from one run, the clean-clone CI run of commit 2dc945f
      - The bitlines are released 0.1 ns before SAE and float on the
        column's capacitance (an inner bitline's 8.44 fF of wire and 16 cells)
        while SAE is high (note Sense amplifier offset with floating
-       bitlines).
-     - saoffset row at every corner
-     - passes: sigma 5.20 to 6.58 mV (fs_hot) over the five corners
+       bitlines). The kickback showed two more cases. The edge columns' BL
+       carried 1.1 to 1.2 fF less wire than BLB, a systematic offset of up to
+       10.9 mV, so edge tracks now run beside BL0 and BL15 (note Edge column
+       bitline balance). In a read the kickback droops the open cell's
+       high-side bitline, so the snm bench also sweeps its probes with both
+       bitlines 200 mV below VDD (note Read disturb from the sense
+       amplifier's kickback).
+     - saoffset row at every corner, read_disturb_snm and read_droop_held
+     - passes: sigma 5.20 to 6.58 mV (fs_hot) over the five corners, edge
+       bitlines 8.45 fF against 8.44 fF, read SNM with the droop 77.6 mV at
+       ff_hot, droop at most 163.9 mV (fs_hot)
    * - F21
      - The 10 mV design target was claimed from 30 samples.
      - minor

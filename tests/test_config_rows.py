@@ -3,44 +3,39 @@ import sys
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).parent.parent
 
 
-def test_offset_row_holds_the_probes_largest_offset():
-    deck = (ROOT / "benches" / "snm.sp").read_text()
-    held = re.findall(r"^\.param largest_offset=(\S+)", deck, re.MULTILINE)
-    assert len(held) == 1
+def spec_row(name):
     rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
-    row = [row for row in rows if row["name"] == "offset_below_largest"]
-    assert len(row) == 1
-    assert row[0]["figure"] == "offset.offset_mv"
-    assert row[0]["max"] == float(held[0]) * 1000
-    assert "corners" not in row[0]
+    found = [row for row in rows if row["name"] == name]
+    assert len(found) == 1
+    return found[0]
 
 
-def test_droop_row_holds_the_disturb_probes_droop():
+# each row's limit is the level at which the snm bench holds its probes
+@pytest.mark.parametrize("parameter, name, figure", [
+    ("largest_offset", "offset_below_largest", "offset.offset_mv"),
+    ("read_droop", "read_droop_held", "split.droop_mv"),
+    ("read_overshoot", "read_overshoot_held", "split.overshoot_mv"),
+])
+def test_row_holds_the_probes_level(parameter, name, figure):
     deck = (ROOT / "benches" / "snm.sp").read_text()
-    held = re.findall(r"^\.param read_droop=(\S+)", deck, re.MULTILINE)
+    held = re.findall(rf"^\.param {parameter}=(\S+)", deck, re.MULTILINE)
     assert len(held) == 1
-    rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
-    row = [row for row in rows if row["name"] == "read_droop_held"]
-    assert len(row) == 1
-    assert row[0]["figure"] == "split.droop_mv"
-    assert row[0]["max"] == float(held[0]) * 1000
-    disturb = [row for row in rows if row["name"] == "read_disturb_snm"]
-    assert len(disturb) == 1
-    assert disturb[0]["figure"] == "snm.disturb_snm_mv"
+    row = spec_row(name)
+    assert row["figure"] == figure
+    assert row["max"] == float(held[0]) * 1000
 
 
-def test_overshoot_row_holds_the_read_probes_overshoot():
-    deck = (ROOT / "benches" / "snm.sp").read_text()
-    held = re.findall(r"^\.param read_overshoot=(\S+)", deck, re.MULTILINE)
-    assert len(held) == 1
-    rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
-    row = [row for row in rows if row["name"] == "read_overshoot_held"]
-    assert len(row) == 1
-    assert row[0]["figure"] == "split.overshoot_mv"
-    assert row[0]["max"] == float(held[0]) * 1000
+def test_offset_row_stands_at_every_corner():
+    assert "corners" not in spec_row("offset_below_largest")
+
+
+def test_disturb_row_reads_the_drooped_sweep():
+    assert spec_row("read_disturb_snm")["figure"] == "snm.disturb_snm_mv"
 
 
 def test_power_coverage_row_counts_every_read_of_the_program():
@@ -48,7 +43,4 @@ def test_power_coverage_row_counts_every_read_of_the_program():
     import stimulus
 
     reads = [op for op in stimulus.power().ops if op[0] == "read"]
-    rows = tomllib.loads((ROOT / "signoff" / "budlow.toml").read_text())["spec"]
-    row = [row for row in rows if row["name"] == "power_function_coverage"]
-    assert len(row) == 1
-    assert row[0]["min"] == len(reads) * stimulus.BITS
+    assert spec_row("power_function_coverage")["min"] == len(reads) * stimulus.BITS

@@ -40,14 +40,15 @@ of an access and of sleep, and its figures over the corners with their runs.
 
 ## Results
 
-The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit 2dc945f (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
+The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp, and a tie row across the middle) is drawn and passes the kit's DRC and LVS (signoff/core.toml). Every macro bench simulates the core's extraction, capacitance only, with the other blocks as schematics with estimated wire loads on their internal nodes. The resistance of the drawn source line and ground return, which the extraction leaves out, is computed by the layout script and put in series at the core's VSS pin in the bounce bench. The snm probes and the load cells of the saoffset and split benches are schematic bitcells. Unless a row says otherwise, each figure comes from the CI run of `make check` on a clean clone of commit bb4c1d0 (the table that signoff wrote in build/signoff/budlow/spec/table.md), with 30 mismatch samples where the row has samples.
 
 | Row | Limit | Figure | Worst corner | State |
 |---|---|---|---|---|
 | standby current, sleep, every bit held | at most 160 nA | 115.7 nA | ff_hot | met, extracted core |
 | leakage reduction, array | at least 3 | 11.53 | ff_hot | met, extracted core |
 | hold SNM in sleep at the largest offset (367 mV), worst of 30 samples of 32 cells, 1.08 V | at least 100 mV | 249.7 mV | ff_hot | met |
-| read SNM, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 71.0 mV | ff_hot | met |
+| read SNM, worst of 30 samples of 32 cells, 1.08 V, both bitlines at the precharge's 50 mV overshoot bound (own row) | at least 50 mV | 69.4 mV | ff_hot | met |
+| read SNM with both bitlines at the sense amplifier's 200 mV droop bound, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 77.6 mV | ff_hot | met |
 | read access time, far row and column, both ways | at most 5 ns | 4.336 ns | ss_cold | met, extracted core |
 | wake-up, SLEEP fall to VSSC within 20 mV | at most 20 ns | 3.401 ns | ss_cold | met, extracted core |
 | sense amplifier offset sigma, 30 samples | at most 15 mV | 6.58 mV | fs_hot | met; 200 samples in make corners give 6.10 mV at fs_hot and 5.91 mV at ff_hot, sample figures (doc/records.md) |
@@ -62,6 +63,8 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | kit-cell sequencer woken from a collapsed VDD_SEQ, cycles counted with WAKE = 2 (own row) | exactly 2 | 2 at all five corners | | met, extracted core |
 | reset release after VDD_SEQ within 2 % of VDD (own row) | at least 0 ns | 6.93 ns | tt | met, extracted core |
 | bitline split at SAE (own row) | at least 60 mV | 465.9 mV | sf_cold | met, schematic column |
+| droop of the read cell's high-side bitline while SAE and the wordline are high (own row) | at most 200 mV | 163.9 mV | fs_hot | met, schematic column |
+| rise above VDD of the read cell's low-side bitline until the wordline closes (own row) | at most 50 mV | 33.9 mV | fs_hot | met, schematic column |
 | standby current, stretch | at most 80 nA | 115.7 nA | ff_hot | stretch, not met |
 | hold SNM at 0.95 V, stretch | at least 100 mV | 199.9 mV | sf_cold | stretch, met |
 | model standby against the settled transistor standby | at most 25 % | 2.02 % | tt | met, model fitted to block runs of the extracted core, transistors with the extracted core |
@@ -71,33 +74,33 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | routed sequencer, worst setup and hold slack at the slow and fast Liberty with a 5 % derate | at least 0 ns | 13.248 ns setup, 0.106 ns hold | slow for setup, fast for hold | met, routed kit cells |
 | routed sequencer, detailed route and antenna violations | at most 0 | 0 | | met, routed kit cells |
 
-Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. The three planted faults of signoff/budlow.toml were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot, and the wake counter compared one count early gave 29 failures in the sequencer's bench. The layout fault of signoff/core.toml failed LVS as before. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd` found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 6.5 % of the transistors at 0.84, 0.48 and 0.36 V at tt_27 and ff_70, and the transistor standby stopped after the supply ramp at ss_0 and ss_27 at 1.32 V (note Transistor standby stops after the supply ramp at ss and 1.32 V).
+Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. The three planted faults of signoff/budlow.toml were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot, and the wake counter compared one count early gave 29 failures in the sequencer's bench. The layout fault of signoff/core.toml failed LVS as before. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd`, run in a clean clone of commit 59ef221, found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 4 % of the transistors at 1.32 V at all nine corners of the sweep, and within 6.5 % at 0.84, 0.48 and 0.36 V at tt_27 and ff_70. `make seq` and `make datasheet` ran in a clean clone of commits d055d1f and b295bec, with the same figures as CI where they share a row.
 
 ### CPU time
 
-The CI run took 1507 s on eight cores, and both configurations ended with SIGNOFF PASS. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the three planted faults of signoff/budlow.toml included. A machine with two cores would need about half the sum in wall time. The clean-clone run of commit b6ef42b, with the same netlists and benches, took 1465 s and 169.8 minutes in all, so the sum moves by several percent from run to run.
+The CI run took 1624 s on eight cores, and both configurations ended with SIGNOFF PASS. Each bench's runs took the CPU minutes below, from the times that signoff wrote each run's deck or command line and its log (scripts/run_times.py, which .ci/run prints), the runs of the three planted faults of signoff/budlow.toml included. A machine with two cores would need about half the sum in wall time. The clean-clone run of commit 2dc945f, before the read disturb and overshoot checks, took 1507 s and 174.1 minutes in all. Between the two runs, benches that did not change moved by up to 20 % either way (access 6.0 against 7.5 minutes, saoffset 11.0 against 9.4), so the sum moves by several percent from run to run. The snm bench's third sweep and the split bench's run at fs_hot are new in the table below.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 5 | 81.5 |
-| model | 5 | 14.4 |
-| seqwake | 5 | 14.1 |
-| saoffset | 150 | 11.0 |
-| snm | 300 | 10.6 |
-| power | 1 | 9.3 |
-| standby | 1 | 6.0 |
-| access | 1 | 6.0 |
-| split | 2 | 4.7 |
-| bounce | 5 | 4.7 |
-| bounce, fault decoder_select_stack | 5 | 3.4 |
-| wakeup | 1 | 3.1 |
-| model, fault sequencer_switch_gate_supply | 1 | 2.2 |
-| flow | 1 | 1.5 |
-| offset | 5 | 1.3 |
-| core_leakage | 1 | 0.2 |
+| macro | 5 | 85.4 |
+| seqwake | 5 | 14.4 |
+| model | 5 | 14.0 |
+| snm | 300 | 13.2 |
+| power | 1 | 10.6 |
+| saoffset | 150 | 9.4 |
+| access | 1 | 7.5 |
+| standby | 1 | 7.2 |
+| split | 3 | 5.7 |
+| bounce, fault decoder_select_stack | 5 | 4.5 |
+| bounce | 5 | 4.4 |
+| wakeup | 1 | 3.6 |
+| model, fault sequencer_switch_gate_supply | 1 | 3.0 |
+| flow | 1 | 1.4 |
+| offset | 5 | 1.1 |
+| core_leakage | 1 | 0.3 |
 | seq | 1 | 0.0 |
 | seq, fault wake_count_early | 1 | 0.0 |
-| all | 491 | 174.1 |
+| all | 492 | 185.8 |
 
 ## Model
 
