@@ -168,15 +168,15 @@ let droop = 1000 * (supply - high_side1)
 if high_side2 < high_side1
   let droop = 1000 * (supply - high_side2)
 end
+let overshoot = 1000 * (low_side1 - supply)
+if low_side2 > low_side1
+  let overshoot = 1000 * (low_side2 - supply)
+end
 echo "split_mv = $&split"
 echo "split_zero_mv = $&split_zero"
 echo "split_one_mv = $&split_one"
 echo "sae_delay_ns = $&sae_delay"
 echo "sense_delay_ns = $&sense_delay"
-let overshoot = 1000 * (low_side1 - supply)
-if low_side2 > low_side1
-  let overshoot = 1000 * (low_side2 - supply)
-end
 echo "droop_mv = $&droop"
 echo "overshoot_mv = $&overshoot"
 .endc

@@ -82,12 +82,10 @@ def main(argv=None):
     parser.add_argument("runs", help="spec folder of the four benches' runs")
     parser.add_argument("clock_runs", help="spec folder of the sleep_clock runs")
     parser.add_argument("document")
-    parser.add_argument("--commit", help="the commit that the runs were made at (default: HEAD)")
     arguments = parser.parse_args(argv)
     try:
-        commit = arguments.commit or commit_name()
-        write_section(arguments.document, section(arguments.runs, arguments.clock_runs, f"the run of commit {commit}"),
-                      HEADING)
+        new = section(arguments.runs, arguments.clock_runs, f"the run of commit {commit_name()}")
+        write_section(arguments.document, new, HEADING)
     except (RecordError, OSError) as error:
         print(f"datasheet_record: {error}", file=sys.stderr)
         return 1

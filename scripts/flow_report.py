@@ -140,18 +140,23 @@ def read(path):
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
 
 
-def figures(work):
+def reports(work):
+    """Each corner's parsed timing report, and the route's violation count."""
     work = Path(work)
     corners = {c: parse_timing(read(work / "timing" / f"{c}.rpt"), c) for c in CORNERS}
-    problems = [p for c, found in corners.items() for p in timing_problems(found, c)]
-    if problems:
-        raise ReportError("timing not judged: " + ", ".join(problems))
-
     route = parse_route(
         read(work / "logs" / STAGE / "5_2_route.log"),
         read(work / "reports" / STAGE / "5_route_drc.rpt"),
         read(work / "reports" / STAGE / "drt_antennas.log"),
     )
+    return corners, route
+
+
+def figures(work):
+    corners, route = reports(work)
+    problems = [p for c, found in corners.items() for p in timing_problems(found, c)]
+    if problems:
+        raise ReportError("timing not judged: " + ", ".join(problems))
     return {
         "setup_slack_ns": min(f["setup"]["worst_slack_ns"] for f in corners.values()),
         "hold_slack_ns": min(f["hold"]["worst_slack_ns"] for f in corners.values()),

@@ -35,19 +35,6 @@ def benches(folder):
     return found
 
 
-def flow(work):
-    """Setup and hold of each corner's report, and the route's violations."""
-    work = Path(work)
-    corners = {corner: flow_report.parse_timing(read(work / "timing" / f"{corner}.rpt"), corner)
-               for corner in flow_report.CORNERS}
-    route = flow_report.parse_route(
-        read(work / "logs" / flow_report.STAGE / "5_2_route.log"),
-        read(work / "reports" / flow_report.STAGE / "5_route_drc.rpt"),
-        read(work / "reports" / flow_report.STAGE / "drt_antennas.log"),
-    )
-    return corners, route
-
-
 def section(found, corners, route, run):
     model, reset = found["model_bench"], found["reset_bench"]
     lines = [
@@ -71,7 +58,11 @@ def section(found, corners, route, run):
             f"| {corner} | {timing['setup']['worst_slack_ns']:.3f} | {timing['setup']['violating_endpoints']} "
             f"| {timing['hold']['worst_slack_ns']:.3f} | {timing['hold']['violating_endpoints']} "
             f"| {timing['checks']['endpoints']} |")
-    lines += ["", f"The routed sequencer has {route} detailed route and antenna violations.", ""]
+    problems = [problem for corner, timing in corners.items()
+                for problem in flow_report.timing_problems(timing, corner)]
+    lines += ["", f"The routed sequencer has {route} detailed route and antenna violations, and "
+              + (f"the timing reports give {', '.join(problems)}." if problems
+                 else "no unconstrained endpoint or slew, capacitance or fanout violation."), ""]
     return "\n".join(lines)
 
 
@@ -83,7 +74,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         found = benches(arguments.seq_run)
-        corners, route = flow(arguments.flow_work)
+        corners, route = flow_report.reports(arguments.flow_work)
         write_section(arguments.document, section(found, corners, route, f"the run of commit {commit_name()}"),
                       HEADING)
     except (RecordError, seq_bench.BenchError, flow_report.ReportError, OSError) as error:

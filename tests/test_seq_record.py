@@ -39,7 +39,12 @@ def test_known_answer(tmp_path):
     assert "| reset test | 10 | 1 | 1 of 29 samples |" in text
     assert "| slow | 13.248 | 0 | 0.320 | 0 |" in text
     assert "| fast | 14.162 | 0 | 0.106 | 0 |" in text
-    assert "0 detailed route and antenna violations" in text
+    assert "0 detailed route and antenna violations, and no unconstrained endpoint" in text
+
+
+def test_timing_problem_is_recorded(tmp_path):
+    text = record(tmp_path, fast="flow_fast_unconstrained.rpt")
+    assert "the timing reports give fast:" in text and "unconstrained endpoints" in text
 
 
 @pytest.mark.parametrize("slow, fast, row", [

@@ -1,12 +1,17 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "budlow_seq.sv"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import seq_bench  # noqa: E402
+
 BENCHES = {
     "reset": ROOT / "rtl" / "bench" / "budlow_seq_reset_bench.sv",
     "sequence": ROOT / "tests" / "seq" / "tb_budlow_seq.sv",
@@ -31,13 +36,10 @@ def run_bench(name, sources, work):
 def verdict(output, name):
     """(passed, lines that tell why not) of the reset bench's counts or the sequence bench's PASS line"""
     if name == "reset":
-        counts = {}
-        for line in output.splitlines():
-            words = line.split(" = ")
-            if len(words) == 2 and words[0] in ("reset_unknowns", "failures", "checks") and words[1].isdigit():
-                counts[words[0]] = int(words[1])
+        counts = seq_bench.figures(output, seq_bench.BENCHES["reset_bench"]["figures"])
         failed = [line for line in output.splitlines() if line.startswith("miss")]
-        passed = len(counts) == 3 and counts["checks"] > 0 and counts["failures"] == counts["reset_unknowns"] == 0
+        sampled = counts["checks"] > 0 and counts["reset_samples"] > 0
+        passed = sampled and counts["failures"] == counts["reset_unknowns"] == 0
         return passed, failed or [f"counts {counts}"]
     failed = [line for line in output.splitlines() if line.startswith("FAIL")]
     passed = f"PASS {name}" in output
