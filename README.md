@@ -74,7 +74,7 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | routed sequencer, worst setup and hold slack at the slow and fast Liberty with a 5 % derate | at least 0 ns | 13.248 ns setup, 0.106 ns hold | slow for setup, fast for hold | met, routed kit cells |
 | routed sequencer, detailed route and antenna violations | at most 0 | 0 | | met, routed kit cells |
 
-Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. The three planted faults of signoff/budlow.toml were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot, and the wake counter compared one count early gave 29 failures in the sequencer's bench. The layout fault of signoff/core.toml failed LVS as before. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd`, run in a clean clone of commit 59ef221, found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 4 % of the transistors at 1.32 V at all nine corners of the sweep, and within 6.5 % at 0.84, 0.48 and 0.36 V at tt_27 and ff_70. `make seq` and `make datasheet` ran in a clean clone of commits d055d1f and b295bec, with the same figures as CI where they share a row.
+Further figures of the same run: sleep offset 236.1 mV at ff_hot and 293.7 mV at ss_cold (offset bench, nominal), VSSC when SLEEP falls within 0.4 mV of that offset at every corner, the control block's share of the standby current 14.0 nA and the sequencer's 1.0 nA, the whole macro's reduction (supply current awake and idle over the same in sleep) 6.48, standby current with CLK at 20 MHz in sleep 115.7 nA, unaddressed wordlines at most 36.0 mV, and a VSSC bounce of 7.2 mV in the access bench's whole-row reads at ss_cold, where the extraction has no wiring resistance. The standby bench held all 256 bits from the awake window to the end of the clocked sleep. The model gave 5.62, 0.61, 116.0, 3.05 and 31.71 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 5.51, 0.60, 115.71, 3.02 and 31.45 nA from the transistors, and offsets within 1.8 mV of theirs. The three planted faults of signoff/budlow.toml were caught: the sequencer switch's gate buffer fed from VDD_SEQ raised the model's standby to 230 nA at ff_hot, the row select gates that decode bit 0 alone raised the read bounce to 34.7 mV at ff_hot, and the wake counter compared one count early gave 29 failures in the sequencer's bench. The layout fault of signoff/core.toml failed LVS as before. The standby current is above the 110 nA design target of the plan, mostly because the two-stage sense amplifier draws about 1 nA more a column in sleep (note on its sleep current). `make corners` on the netlists of commit 2193c1b read all 256 bits in each of 5 function samples at tt, and 29 of 30 standby samples at ff_hot ran through with 114.1 to 128.9 nA and a reduction of 10.09 or more, no cell lost. Sample 23 stopped in the coarse supply ramp, so every macro-level bench now takes the fine one, and rerun with it the sample gave 119.3 nA. The seeded random sequence of 67 accesses read 464 bits at ss_cold and at sf_cold without an error or a stop. Runs outside CI, the crossed corners and the mismatch runs among them, are in doc/records.md. Among them, the retention sweep of `make sweep-vdd`, run in a clean clone of commit 59ef221, found the data held down to 0.21 V at ss_0 and to 0.31 V at ff_70 (worst of 30 samples of 32 probe cells, probes at the model's own offset), where the model draws 66.0 nA at ff_70 against 116 nA at 1.32 V. The model's standby stayed within 4 % of the transistors at 1.32 V at all nine corners of the sweep, and within 6.5 % at 0.84, 0.48 and 0.36 V at tt_27 and ff_70. `make seq` and `make datasheet` ran in a clean clone of commits d153e21 and b295bec, with the same figures as CI where they share a row.
 
 ### CPU time
 

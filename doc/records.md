@@ -307,7 +307,7 @@ rising edges and the pin's leakage while CLK is high, which the driver's own sup
 
 ## Sequencer bench and flow
 
-Written by `make seq` (scripts/seq_record.py) from the run of commit d055d1f. The sequencer's RTL ran in Icarus inside
+Written by `make seq` (scripts/seq_record.py) from the run of commit d153e21. The sequencer's RTL ran in Icarus inside
 the macro's model, and alone in its reset test. The flow is the stock OpenROAD flow on sg13g2_stdcell,
 timed by OpenSTA with each corner's Liberty and a 5 % derate.
 
@@ -321,4 +321,4 @@ timed by OpenSTA with each corner's Liberty and a 5 % derate.
 | slow | 13.248 | 0 | 0.320 | 0 | 17 |
 | fast | 14.162 | 0 | 0.106 | 0 | 17 |
 
-The routed sequencer has 0 detailed route and antenna violations.
+The routed sequencer has 0 detailed route and antenna violations, and no unconstrained endpoint or slew, capacitance or fanout violation.
