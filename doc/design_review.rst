@@ -6,7 +6,7 @@ architecture, with cases worked by hand (R1 to R10), and a second reading of the
 plan added A1. The first cut was then read as a design review: its netlists,
 benches, measurement code and the results of its CI run at every corner and
 sample (F1 to F13). The drawn core was read the same way, with its layout
-script and GDS and a few scratch decks (F14 to F25). Each finding holds for the
+script and GDS and a few scratch decks (F14 to F26). Each finding holds for the
 design as it was, and the design carries its fix. The last column gives the
 state from one run, the clean-clone CI run of commit bb4c1d0
 (build/signoff/budlow/spec/table.md), unless the row names another run.
@@ -417,3 +417,11 @@ state from one run, the clean-clone CI run of commit bb4c1d0
        sf_cold with 0 errors of 464 bits each (make corners,
        doc/records.md); the cause inside ngspice is not found, so a stop
        stays possible
+   * - F26
+     - The datasheet named no load on Q, though the access time grows with
+       it.
+     - minor
+     - The datasheet and README give the benches' load, one sg13g2_buf_1
+       input and 5 fF on each Q.
+     - reading
+     - done

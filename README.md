@@ -49,7 +49,7 @@ The core (256 cells, a 32 um footer in 32 gates along the bottom edge, the clamp
 | hold SNM in sleep at the largest offset (367 mV), worst of 30 samples of 32 cells, 1.08 V | at least 100 mV | 249.7 mV | ff_hot | met |
 | read SNM, worst of 30 samples of 32 cells, 1.08 V, both bitlines at the precharge's 50 mV overshoot bound (own row) | at least 50 mV | 69.4 mV | ff_hot | met |
 | read SNM with both bitlines at the sense amplifier's 200 mV droop bound, worst of 30 samples of 32 cells, 1.08 V (own row) | at least 50 mV | 77.6 mV | ff_hot | met |
-| read access time, far row and column, both ways | at most 5 ns | 4.336 ns | ss_cold | met, extracted core |
+| read access time, far row and column, both ways, one kit buffer and 5 fF on each Q | at most 5 ns | 4.336 ns | ss_cold | met, extracted core |
 | wake-up, SLEEP fall to VSSC within 20 mV | at most 20 ns | 3.401 ns | ss_cold | met, extracted core |
 | sense amplifier offset sigma, 30 samples | at most 15 mV | 6.58 mV | fs_hot | met; 200 samples in make corners give 6.10 mV at fs_hot and 5.91 mV at ff_hot, sample figures (doc/records.md) |
 | active power, reads and writes at 20 MHz | at most 60 uW | 46.2 uW | tt | met, extracted core |

@@ -13,7 +13,7 @@ Every figure below comes from a named run. "Extracted" means the drawn core's ca
 | WE | input | write when high, read when low, sampled with CE |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read |
+| Q[15:0] | output | read data, held until the next read, for a load of one sg13g2_buf_1 input and 5 fF of wire |
 | SLEEP | input | sleep request, high for sleep |
 | RST_N | input | reset, active low, which clears the sleep latch and resets the sequencer |
 | WAKE[3:0] | input | number of CLK cycles from the wake to READY, 0 counting as 1 |
@@ -22,7 +22,7 @@ Every figure below comes from a named run. "Extracted" means the drawn core's ca
 
 ## Access
 
-Inputs change while CLK is low and are sampled on its rising edge. With READY high and CE high, a high WE writes D into word A and a low WE reads word A onto Q, which holds it until the next read. The access time runs from the rising edge of CLK to Q crossing half of VDD, on the far row and the far column. The design was verified with CLK at 20 MHz and inputs that change on its falling edge, a setup and a hold of half a period.
+Inputs change while CLK is low and are sampled on its rising edge. With READY high and CE high, a high WE writes D into word A and a low WE reads word A onto Q, which holds it until the next read. The access time runs from the rising edge of CLK to Q crossing half of VDD, on the far row and the far column. Each Q is loaded by one sg13g2_buf_1 input and 5 fF of wire, and READY by the same. A heavier load on Q lengthens the access time, so Q should drive a buffer placed next to the macro. The design was verified with CLK at 20 MHz and inputs that change on its falling edge, a setup and a hold of half a period.
 
 ![Read of the far row at ss_cold](access.png)
 
@@ -36,7 +36,7 @@ A falling SLEEP clears the latch at once, with or without CLK. The footer pulls 
 
 | Figure | Min | Typ | Max | Unit | Condition | Source | Run |
 |---|---|---|---|---|---|---|---|
-| access time, CLK to Q | 2.114 | 2.813 | 4.336 | ns | far row and far column, both ways | extracted | make datasheet runs of b295bec |
+| access time, CLK to Q | 2.114 | 2.813 | 4.336 | ns | far row and far column, both ways, one sg13g2_buf_1 input and 5 fF on each Q | extracted | make datasheet runs of b295bec |
 | wake-up, SLEEP fall to VSSC within 20 mV | 1.642 | 2.200 | 3.401 | ns | from the settled offset | extracted | make datasheet runs of b295bec |
 | READY margin over the wake-up, WAKE = 0 | 47.09 | 48.15 | 48.66 | ns | CLK back within one period | extracted | CI of bb4c1d0 |
 | sequencer reset release after VDD_SEQ within 2 % | 6.93 | 6.93 | 8.50 | ns | | extracted | CI of bb4c1d0 |
