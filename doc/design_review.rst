@@ -421,7 +421,6 @@ state from one run, the clean-clone CI run of commit bb4c1d0
      - The datasheet named no load on Q, though the access time grows with
        it.
      - minor
-     - The datasheet and README give the benches' load, one sg13g2_buf_1
-       input and 5 fF on each Q.
+     - The datasheet and README name the output load of the macro benches.
      - reading
      - done
